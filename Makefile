@@ -1,0 +1,78 @@
+# pawgap
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/pawgap.toml
+CORNER ?= tt
+TEMP ?= 27
+SEED ?= 7
+
+CELLS := mirror npn res trim start ready lvshift preamp latch
+NETLISTS := $(foreach cell,$(CELLS),build/netlist/pawgap_$(cell).spice)
+GENERATED := xschem/pawgap_trim.sch xschem/pawgap_start.sch xschem/pawgap_ready.sch
+COSIM := build/rtl/pawgap_cal_cosim.vvp
+
+# xschem keeps its settings under HOME, so give it a folder of its own
+XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	--tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all netlist schematics sch cal corners mc npn-term test-tcl logic test clean
+
+all: netlist
+
+netlist: $(NETLISTS) $(COSIM)
+
+# Type out the regular cells
+schematics:
+	tclsh scripts/gen_schematics.tcl
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist build/home/.xschem
+	$(XSCHEM) -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $*' $@ || { echo "error: $@ has no .subckt $*"; exit 1; }
+
+$(COSIM): rtl/pawgap_cal_cosim.sv rtl/pawgap_cal.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s pawgap_cal_cosim rtl/pawgap_cal_cosim.sv rtl/pawgap_cal.sv
+
+# Whole reference at typical
+sch: netlist
+	signoff sim $(CONFIG) startup --corner tt
+
+# Calibration with the logic in the loop at one corner and temperature
+cal: netlist
+	signoff sim $(CONFIG) startup --corner $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER))) --at temp=$(TEMP)
+
+# Every plain bench at the three corners
+corners: netlist
+	@mkdir -p build/corners
+	for bench in coreup drift line psrr startup; do \
+	  for corner in tt ss_cold ff_hot; do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner 2>&1 | tee build/corners/$$bench.$$corner.log; \
+	  done; \
+	done
+
+# Trim search on 20 mismatch samples from seed SEED on
+mc: netlist
+	tclsh scripts/mc.tcl $(SEED) 20
+
+# Npn term of the trimmed error: only the npn mismatch drawn
+npn-term: netlist
+	PAWGAP_MISMATCH=hbt tclsh scripts/mc.tcl $(SEED) 20
+
+test-tcl:
+	tclsh tests/run.tcl
+
+logic:
+	bash tb/run_logic.sh
+
+test: netlist test-tcl
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,22 @@
+* pawgap core
+
+.subckt pawgap_core trim4 trim3 trim2 trim1 trim0 vref va vb ready vdd dvdd vss
+
+* clamped branches and output
+Xmirror va vb da db vref pg pc vdd vss pawgap_mirror
+Xnpn vb q1 vss pawgap_npn
+Xres va q1 vref vss pawgap_res
+
+* trim current and its level shifters
+Xtrim t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b da db va vb pg pc vdd vss pawgap_trim
+Xshift4 trim4 t4 t4_b vdd dvdd vss pawgap_lvshift
+Xshift3 trim3 t3 t3_b vdd dvdd vss pawgap_lvshift
+Xshift2 trim2 t2 t2_b vdd dvdd vss pawgap_lvshift
+Xshift1 trim1 t1 t1_b vdd dvdd vss pawgap_lvshift
+Xshift0 trim0 t0 t0_b vdd dvdd vss pawgap_lvshift
+
+* start-up and ready
+Xstart pg kick vdd vss pawgap_start
+Xready pg kick ready vdd dvdd vss pawgap_ready
+
+.ends pawgap_core
