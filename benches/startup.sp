@@ -1,35 +1,10 @@
 * whole reference from a 10 us supply ramp, calibrated by the FSM
 
-.include $ROOT/spice/pawgap_core.spice
-.include $ROOT/spice/pawgap_comp.spice
-.include $ROOT/spice/pawgap_cal.spice
-.include $ROOT/spice/pawgap.spice
-
-* battery and logic supply
-Vvdd vdd 0 pwl(0 0 10u {vdd})
-Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
-
-* host reset and clock through their drivers
-Vrst rst_drive 0 pwl(0 0 20u 0 20.005u {dvdd})
-Rrst rst_drive rst_n 1k
-Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
-Rclk clk_drive clk 1k
-
-Xdut vref done trim4 trim3 trim2 trim1 trim0 clk rst_n vdd dvdd 0 pawgap
-
-* ADC reference buffer and readback loads
-Rload vref 0 10meg
-Cload vref 0 2p
-Cdone done 0 5f
-Ctrim4 trim4 0 5f
-Ctrim3 trim3 0 5f
-Ctrim2 trim2 0 5f
-Ctrim1 trim1 0 5f
-Ctrim0 trim0 0 5f
+.include $ROOT/benches/startup_rig.spice
 
 .control
-save v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) v(xdut.va) v(xdut.vb) v(xdut.ready) v(xdut.en) v(xdut.comp)
-tran 0.1u 200u 0 0.2u
+save v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) v(xdut.va) v(xdut.vb)
+tran 0.1u 200u 0 0.1u
 write startup.raw v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd)
 let clamp = v(xdut.va) - v(xdut.vb)
 meas tran offset_v avg clamp from=190u to=200u

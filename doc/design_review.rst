@@ -59,20 +59,23 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - Without NMOS cascodes on the clamp pair, line and PSRR rest on gm5 ro5 alone.
      - high
      - NMOS cascodes on M5 and M6, I Rb1 about 0.2 V, moderate inversion in M1.
-     - ``.op`` listing of VDS - VDSAT at 2.4 V, ss, -40 C (every stacked device at least 0.1 V above
-       VDSAT, see the design notes). psrr and line at every corner.
-     - done at tt and ss_cold
+     - ``headroom`` bench: ``.op`` listing of VDS - VDSAT of every stacked device at 2.4 V, 3.3 V and
+       3.6 V at every corner, row core_headroom (50 mV). psrr and line at every corner.
+     - done
    * - 7
      - M3 against M1 reaches Vref one for one, and weak inversion makes the mismatch large.
      - high
-     - M1 and M3 units of 500 um2. The trim run shows that this is not enough (see the notes).
-     - 20-sample trim run, loop and coreup at every corner.
-     - open
+     - M1 and M3 units of 500 um2. With only the MOS mismatch drawn, Vref spreads by 0.24 % one
+       sigma after the search (all MOS devices together).
+     - 20-sample spread of I(M3)/(2 I(M1)), loop and coreup at every corner.
+     - coreup done, spread and loop pending
    * - 8
      - The first trimmed-Vref budget had no margin and read the median worst of 20 as a bound.
      - high
-     - Corner shift centred and the budget counted at 2.5 sigma.
-     - Error-term table from the trim bench, ``make mc SEED=7``.
+     - Corner shift centred at 27 C and the budget counted at 2.5 sigma. The error terms were split
+       with ``PAWGAP_MISMATCH`` (npn 0.33 %, MOS 0.24 %, resistors 0.56 % before the resistors were
+       widened), see the design notes.
+     - ``trim`` bench, row vref_trimmed, and ``make mc SEED=7``.
      - open
    * - 9
      - The Vref equation left out the 31 Iu of the DAC, and uncascoded units saw different drain
@@ -85,9 +88,10 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - The rsil share moves with the sheet corners, and above about 12 % in R1 and Rout the fast
        corner passes 40 ppm/C.
      - medium
-     - The rsil share was chosen from corner sweeps of the core (15 % in R1 and Rout, 1 % in R0).
+     - The rsil share was chosen from corner sweeps of the core (15 % in R1 and Rout, 1 % in R0),
+       and R0 centres the slope between ss_cold and ff_hot.
      - ``drift`` at every corner, one-resistor temperature sweep.
-     - open
+     - drift done, resistor sweep pending
    * - 11
      - The latch offset is divided only by the preamp gain.
      - medium
@@ -101,9 +105,10 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - A trim bit of 1 steers its current through M5, which lowers va. comp = 1 means va > vb at
        the strobe, and the FSM keeps a bit while comp is 1. The trim and drift benches replay the
        search with the same rule.
-     - Row clamp_after_cal holds abs(va - vb) after done to 0.35 mV. Start-up with M5 skewed by
-       +1 mV and -1 mV.
-     - row done at tt, skewed runs pending
+     - Row clamp_after_cal holds abs(va - vb) after done to 0.35 mV at every corner. Benches
+       ``skew_up`` and ``skew_down`` run the whole start-up with the M5 threshold moved by +1 mV and
+       -1 mV, rows clamp_after_cal_skew_up and _down.
+     - done
    * - 13
      - A ready detector that compares a vdd divider with vref passes when vref collapses with a
        starved core, so done can rise far below 2.3 V.

@@ -13,7 +13,7 @@ set symbols {
     hv_pmos {sg13g2_pr/sg13_hv_pmos.sym pmos {model=sg13_hv_pmos spiceprefix=X ng=1 m=1}}
     lv_nmos {sg13g2_pr/sg13_lv_nmos.sym nmos {model=sg13_lv_nmos spiceprefix=X ng=1 m=1}}
     lv_pmos {sg13g2_pr/sg13_lv_pmos.sym pmos {model=sg13_lv_pmos spiceprefix=X ng=1 m=1}}
-    npn     {sg13g2_pr/npn13G2.sym npn {model=npn13G2 spiceprefix=X Nx=1}}
+    npn     {sg13g2_pr/npn13G2.sym npn {model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}}
     rhigh   {sg13g2_pr/rhigh.sym two {model=rhigh body=vss spiceprefix=X b=0 m=1}}
     cap     {capa.sym two {m=1}}
 }
@@ -92,7 +92,7 @@ write_cell xschem/pawgap_start.sch "start-up injector" $devices {pg kick vdd vss
 set devices {
     {hv_pmos Mlim {w=3u l=10u} {s1 pg vdd vdd} "copy of the core current, about 0.16 uA"}
     {rhigh Rth {w=0.5e-6 l=50e-6} {s1 s2} "tracks I x Rb1 of the core"}
-    {npn Qr {} {s2 s2 s3 vss} "VBE of the stack"}
+    {npn Qr {} {s2 s2 s3 vss} "VBE of the stack, self-heating off as in the core"}
     {hv_nmos Mb {w=4u l=1u} {s3 s3 vss vss} "gate voltage of the stack"}
     {hv_pmos Mdet {w=0.5u l=20u} {z s1 vdd vdd} "turns on once vdd clears the stack by one VSG"}
     {hv_pmos Mcp {w=0.5u l=40u} {sink pg vdd vdd} "10 nA reference for z"}

@@ -6,19 +6,20 @@ S {}
 E {}
 T {Q2: 16 unit instances} -40 -120 0 0 0.4 0.4 {}
 T {the kit draws a 10 % area error per instance, so N = 16 cuts the Vref term to 0.35 % (one sigma)} 40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2[15:0] model=npn13G2 spiceprefix=X Nx=1}
+T {self-heating off: under 3 uW a unit, and the thermal node stalls the solver at zero current when cold} 40 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q2[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {Q1: 8 N unit instances} 360 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q1[127:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q1[127:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=q1}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=q1}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
 T {dummy ring} 760 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Qd[15:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Qd[15:0] model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}

@@ -23,12 +23,12 @@ C {sg13g2_pr/rsil.sym} 400 200 0 0 {name=R1s w=1e-6 l=7554e-6 model=rsil body=vs
 C {lab_pin.sym} 400 170 0 1 {name=l7 lab=r1m}
 C {lab_pin.sym} 400 230 0 1 {name=l8 lab=vss}
 T {Rout: same composition as R1} 760 -120 0 0 0.4 0.4 {}
-T {184.1k: Vref midway between ss_cold and ff_hot at 27 C} 840 -70 0 0 0.2 0.2 {}
+T {183.7k: Vref midway between ss_cold and ff_hot at 27 C} 840 -70 0 0 0.2 0.2 {}
 T {2500 um2 of rhigh: 0.1 % one sigma, Vref follows Rout one for one} 840 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=Routh w=4.7e-6 l=531.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=Routh w=4.7e-6 l=530.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=vref}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=routm}
-C {sg13g2_pr/rsil.sym} 800 200 0 0 {name=Routs w=1e-6 l=3976e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 200 0 0 {name=Routs w=1e-6 l=3968e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 170 0 1 {name=l11 lab=routm}
 C {lab_pin.sym} 800 230 0 1 {name=l12 lab=vss}
 T {dummies} 1160 -120 0 0 0.4 0.4 {}

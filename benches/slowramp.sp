@@ -1,0 +1,44 @@
+* whole reference with dvdd first and a 1 ms battery ramp
+
+.include $ROOT/spice/pawgap_core.spice
+.include $ROOT/spice/pawgap_comp.spice
+.include $ROOT/spice/pawgap_cal.spice
+.include $ROOT/spice/pawgap.spice
+
+* logic supply first, then the battery from 20 us to 1.02 ms
+Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+Vvdd vdd 0 pwl(0 0 20u 0 1.02m {vdd})
+
+* host reset released before the battery is up
+Vrst rst_drive 0 pwl(0 0 15u 0 15.005u {dvdd})
+Rrst rst_drive rst_n 1k
+Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+Rclk clk_drive clk 1k
+
+Xdut vref done trim4 trim3 trim2 trim1 trim0 clk rst_n vdd dvdd 0 pawgap
+
+* ADC reference buffer and readback loads
+Rload vref 0 10meg
+Cload vref 0 2p
+Cdone done 0 5f
+Ctrim4 trim4 0 5f
+Ctrim3 trim3 0 5f
+Ctrim2 trim2 0 5f
+Ctrim1 trim1 0 5f
+Ctrim0 trim0 0 5f
+
+.control
+save v(vref) v(done) v(vdd) v(xdut.va) v(xdut.vb)
+tran 0.2u 1.2m 0 0.1u
+meas tran done_at when v(done)=0.5 rise=1
+meas tran done_vdd_v find v(vdd) at=done_at
+let clamp = v(xdut.va) - v(xdut.vb)
+meas tran offset_v avg clamp from=1.15m to=1.2m
+meas tran vref_end avg v(vref) from=1.15m to=1.2m
+let offset_mv = abs(offset_v) * 1e3
+let error_pct = abs(vref_end - 1) * 100
+echo "done_vdd_v = $&done_vdd_v"
+echo "clamp_offset_mv = $&offset_mv"
+echo "vref_err_pct = $&error_pct"
+.endc
+.end

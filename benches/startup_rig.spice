@@ -1,0 +1,28 @@
+* start-up rig: supplies, host drivers, the reference and its loads
+
+.include $ROOT/spice/pawgap_core.spice
+.include $ROOT/spice/pawgap_comp.spice
+.include $ROOT/spice/pawgap_cal.spice
+.include $ROOT/spice/pawgap.spice
+
+* battery and logic supply
+Vvdd vdd 0 pwl(0 0 10u {vdd})
+Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+
+* host reset and clock through their drivers
+Vrst rst_drive 0 pwl(0 0 20u 0 20.005u {dvdd})
+Rrst rst_drive rst_n 1k
+Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+Rclk clk_drive clk 1k
+
+Xdut vref done trim4 trim3 trim2 trim1 trim0 clk rst_n vdd dvdd 0 pawgap
+
+* ADC reference buffer and readback loads
+Rload vref 0 10meg
+Cload vref 0 2p
+Cdone done 0 5f
+Ctrim4 trim4 0 5f
+Ctrim3 trim3 0 5f
+Ctrim2 trim2 0 5f
+Ctrim1 trim1 0 5f
+Ctrim0 trim0 0 5f

@@ -23,7 +23,7 @@ The technique follows "Bandgap voltage reference for IRFPA readout integrated ci
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from `signoff run signoff/pawgap.toml` unless the run column says otherwise. Rows that are not met are listed in `signoff/pending` with their reason.
+Every figure below comes from the schematic (no layout is drawn yet and no model is fitted), from one `signoff run signoff/pawgap.toml` of this version, except the npn term, which comes from `make npn-term`. Each cell gives the worst value at that corner over the supplies and samples that the row names. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -42,6 +42,11 @@ Every figure below comes from the schematic (no layout is drawn yet), from `sign
 | Injector current once started | at most 1 nA | RESULT_INJ_TT | RESULT_INJ_SS | RESULT_INJ_FF | coreup |
 | Least VDS - VDSAT of the stacked devices | at least 50 mV | RESULT_HR_TT | RESULT_HR_SS | RESULT_HR_FF | headroom |
 | Comparator residual offset, one sigma of 20 samples | at most 0.2 mV | RESULT_COMP_TT | | | comp |
+| Comparator current on and off | at most 10 uA and 10 nA | RESULT_CON_TT, RESULT_COFF_TT | RESULT_CON_SS, RESULT_COFF_SS | RESULT_CON_FF, RESULT_COFF_FF | comp |
+| Slow ramp (dvdd first, 1 ms battery ramp): Vref error | at most 2 % | RESULT_SLOW_TT | RESULT_SLOW_SS | RESULT_SLOW_FF | slowramp |
+| Slow ramp: abs(va - vb) after calibration | at most 0.35 mV | RESULT_SLOWC_TT | RESULT_SLOWC_SS | RESULT_SLOWC_FF | slowramp |
+| Slow ramp: vdd when done rises (reported) | | RESULT_SLOWV_TT | RESULT_SLOWV_SS | RESULT_SLOWV_FF | slowramp |
+| abs(va - vb) after calibration with M5 moved by +1 mV and -1 mV | at most 0.35 mV | RESULT_SKU_TT and RESULT_SKD_TT | | | skew_up, skew_down |
 | FSM bench failures and unknown outputs after reset | 0 and 0 | RESULT_LOGIC | | | logic |
 | Npn term of Vref, only the npn mismatch drawn | 0.35 % budget | 0.33 % one sigma | | | `make npn-term` |
 | Model against transistors, phase margin, flow slack | | not built | | | pending |
