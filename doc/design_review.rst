@@ -52,9 +52,9 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - high
      - pawgap_ready holds ready low until the injector has released and vdd clears a VBE, VGS and
        VSG stack. The FSM waits for ready and restarts whenever it falls.
-     - Start-up variants with dvdd first and a 1 ms vdd ramp, and a vdd dip after done. The FSM
+     - ``slowramp`` bench with dvdd first and a 1 ms vdd ramp, and a vdd dip after done. The FSM
        bench checks that no strobe or code change happens while ready is low.
-     - FSM bench done, start-up variants pending
+     - FSM bench done, slow ramp open (see 13), vdd dip pending
    * - 6
      - Without NMOS cascodes on the clamp pair, line and PSRR rest on gm5 ro5 alone.
      - high
@@ -114,9 +114,11 @@ means that the run is not built yet; both stand in ``signoff/pending``.
        starved core, so done can rise far below 2.3 V.
      - high
      - The threshold is a VBE, VGS and VSG stack fed by a copy of the core current, which needs
-       no working reference.
-     - Slow-ramp start-up that checks done stays low until vdd is valid, and the final va - vb.
-     - pending
+       no working reference. The slow-ramp bench found that at ff_hot the detector still asserts
+       at 0.78 V, through leakage while the core is off. Two fixes were simulated and failed.
+     - ``slowramp`` bench (dvdd first, reset released early, 1 ms battery ramp): rows
+       slowramp_function, slowramp_clamp and the reported vdd at done.
+     - open, listed
    * - 14
      - The drift budget leaves out npn mismatch, about 12 ppm/C per sigma, which no clamp trim
        removes.

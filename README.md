@@ -23,32 +23,32 @@ The technique follows "Bandgap voltage reference for IRFPA readout integrated ci
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet and no model is fitted), from one `signoff run signoff/pawgap.toml` of this version, except the npn term, which comes from `make npn-term`. Each cell gives the worst value at that corner over the supplies and samples that the row names. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reason.
+Every figure below comes from the schematic (no layout is drawn yet and no model is fitted), from the `signoff run signoff/pawgap.toml` that `make test` runs, except the npn term, which comes from `make npn-term` (with MOS and resistors nominal, so the later change of the resistor widths does not touch it). Each cell gives the worst value at that corner over the supplies and samples that the row names. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Vref error after calibration, whole circuit (function) | at most 2 % | RESULT_FUNC_TT | RESULT_FUNC_SS | RESULT_FUNC_FF | startup |
-| Calibration cycles from the start of the ramp | at most 100 | RESULT_CYC_TT | RESULT_CYC_SS | RESULT_CYC_FF | startup |
-| Settling to 0.5 % | at most 150 us | RESULT_SET_TT | RESULT_SET_SS | RESULT_SET_FF | startup |
-| Supply current, calibrated, comparator off | at most 20 uA | RESULT_IDD_TT | | | startup |
-| abs(va - vb) after calibration | at most 0.35 mV | RESULT_CLAMP_TT | RESULT_CLAMP_SS | RESULT_CLAMP_FF | startup |
-| Drift at 3.3 V, box method, -40 C to 105 C | at most 40 ppm/C (12 at tt, stretch) | RESULT_DRIFT_TT | RESULT_DRIFT_SS | RESULT_DRIFT_FF | drift |
-| Vref after the search at DC, worst of 20 samples | at most 2 % | RESULT_TRIM_TT | RESULT_TRIM_SS | RESULT_TRIM_FF | trim |
-| Vref at code 16, worst of 20 samples (reported) | | RESULT_RAW_TT | RESULT_RAW_SS | RESULT_RAW_FF | trim |
-| PSRR at 1 kHz, worst of 2.4, 3.3 and 3.6 V | at least 40 dB | RESULT_PSRR_TT | RESULT_PSRR_SS | RESULT_PSRR_FF | psrr |
-| PSRR at 100 kHz (stretch) | at least 30 dB | RESULT_PSRRH_TT | RESULT_PSRRH_SS | RESULT_PSRRH_FF | psrr |
-| Line regulation, 2.4 V to 3.6 V, worst of codes 0, 16, 31 | at most 10 mV | RESULT_LINE_TT | RESULT_LINE_SS | RESULT_LINE_FF | line |
-| Core alone after a 1 ms ramp | 0.95 V to 1.05 V | RESULT_CU_TT | RESULT_CU_SS | RESULT_CU_FF | coreup |
-| Injector current once started | at most 1 nA | RESULT_INJ_TT | RESULT_INJ_SS | RESULT_INJ_FF | coreup |
-| Least VDS - VDSAT of the stacked devices | at least 50 mV | RESULT_HR_TT | RESULT_HR_SS | RESULT_HR_FF | headroom |
-| Comparator residual offset, one sigma of 20 samples | at most 0.2 mV | RESULT_COMP_TT | | | comp |
-| Comparator current on and off | at most 10 uA and 10 nA | RESULT_CON_TT, RESULT_COFF_TT | RESULT_CON_SS, RESULT_COFF_SS | RESULT_CON_FF, RESULT_COFF_FF | comp |
-| Slow ramp (dvdd first, 1 ms battery ramp): Vref error | at most 2 % | RESULT_SLOW_TT | RESULT_SLOW_SS | RESULT_SLOW_FF | slowramp |
-| Slow ramp: abs(va - vb) after calibration | at most 0.35 mV | RESULT_SLOWC_TT | RESULT_SLOWC_SS | RESULT_SLOWC_FF | slowramp |
-| Slow ramp: vdd when done rises (reported) | | RESULT_SLOWV_TT | RESULT_SLOWV_SS | RESULT_SLOWV_FF | slowramp |
-| abs(va - vb) after calibration with M5 moved by +1 mV and -1 mV | at most 0.35 mV | RESULT_SKU_TT and RESULT_SKD_TT | | | skew_up, skew_down |
-| FSM bench failures and unknown outputs after reset | 0 and 0 | RESULT_LOGIC | | | logic |
-| Npn term of Vref, only the npn mismatch drawn | 0.35 % budget | 0.33 % one sigma | | | `make npn-term` |
+| Vref error after calibration, whole circuit (function) | at most 2 % | 0.35 % | 1.03 % | 1.31 % | startup |
+| Calibration cycles from the start of the ramp | at most 100 | 62 | 62 | 62 | startup |
+| Settling to 0.5 % | at most 150 us | 60.8 us | 45.3 us | 60.7 us | startup |
+| Supply current, calibrated, comparator off | at most 20 uA | 11.91 uA | | | startup |
+| abs(va - vb) after calibration | at most 0.35 mV | 0.009 mV | 0.125 mV | 0.178 mV | startup |
+| Drift at 3.3 V, box method, -40 C to 105 C | at most 40 ppm/C (12 at tt, stretch) | 20.2 ppm/C (stretch not met) | 31.4 ppm/C | 34.0 ppm/C | drift |
+| Vref after the search at DC, worst of 20 samples | at most 2 % | 1.36 % | 1.94 % | 1.85 % | trim |
+| Vref at code 16, worst of 20 samples (reported) | | 1.43 % | 2.09 % | 1.77 % | trim |
+| PSRR at 1 kHz, worst of 2.4, 3.3 and 3.6 V | at least 40 dB | 64.9 dB | 63.0 dB | 64.6 dB | psrr |
+| PSRR at 100 kHz (stretch, not met) | at least 30 dB | 26.4 dB | 24.6 dB | 28.4 dB | psrr |
+| Line regulation, 2.4 V to 3.6 V, worst of codes 0, 16, 31 | at most 10 mV | 0.13 mV | 0.15 mV | 0.18 mV | line |
+| Core alone after a 1 ms ramp | 0.95 V to 1.05 V | 0.9964 V | 0.9891 V | 1.0121 V | coreup |
+| Injector current once started | at most 1 nA | 1.3e-06 nA | 1.7e-10 nA | 0.00076 nA | coreup |
+| Least VDS - VDSAT of the stacked devices | at least 50 mV | 130 mV | 100 mV | 84 mV | headroom |
+| Comparator residual offset, one sigma of 20 samples | at most 0.2 mV | 0.097 mV | | | comp |
+| Comparator current on and off | at most 10 uA and 10 nA | 3.38 uA, 0.26 nA | 1.43 uA, 0.26 nA | 6.20 uA, 1.05 nA | comp |
+| Slow ramp (dvdd first, 1 ms battery ramp): Vref error | at most 2 % | 0.20 % | 1.03 % | 1.71 % | slowramp |
+| Slow ramp: abs(va - vb) after calibration | at most 0.35 mV | 0.284 mV | 0.125 mV | 0.819 mV, not met | slowramp |
+| Slow ramp: vdd when done rises (reported) | | 2.15 V | 2.40 V | 0.78 V, a false ready | slowramp |
+| abs(va - vb) after calibration with M5 moved by +1 mV and -1 mV | at most 0.35 mV | 0.035 mV and 0.005 mV | | | skew_up, skew_down |
+| FSM bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic |
+| Npn term of Vref, only the npn mismatch drawn, seeds 7 to 26 | 0.35 % budget | 0.33 % one sigma | | | `make npn-term` |
 | Model against transistors, phase margin, flow slack | | not built | | | pending |
 
 ## Getting started
@@ -103,3 +103,7 @@ After rst_n and ready are both high (each synchronised by two flip-flops), the F
 | tcl/ | measurement code (raw file reader, box drift, settling, trim code) |
 | tests/ | tests of the measurement code, with their inputs in tests/cases/ |
 | doc/ | the review table and the design notes |
+
+## Known limits of this version
+
+The ready detector asserts at 0.78 V at ff_hot while the core is still off, because leakage at 105 C pulls its sense node up, so a slow battery ramp at that corner calibrates an unstarted core (see the design notes). PSRR at 100 kHz misses its 30 dB stretch goal since the cascodes were widened for headroom, and the drift at tt misses the 12 ppm/C stretch goal because R0 is set to centre the slow and fast corners. The crossed corners, drift on the mismatch samples, the loop bench, the model, the FSM flow and the layout are not built yet.
