@@ -114,8 +114,10 @@ means that the run is not built yet; both stand in ``signoff/pending``.
        starved core, so done can rise far below 2.3 V.
      - high
      - The threshold is a VBE, VGS and VSG stack fed by a copy of the core current, which needs
-       no working reference. The slow-ramp bench found that at ff_hot the detector still asserts
-       at 0.78 V, through leakage while the core is off. Two fixes were simulated and failed.
+       no working reference. The slow-ramp bench found that at ff_hot the detector asserted at
+       0.78 V through leakage while the core was off, so ready now also needs a copy of the core
+       current to win against a leaker. The stack threshold still falls to 1.82 V at ff_hot,
+       where the comparator loses accuracy.
      - ``slowramp`` bench (dvdd first, reset released early, 1 ms battery ramp): rows
        slowramp_function, slowramp_clamp and the reported vdd at done.
      - open, listed

@@ -98,12 +98,23 @@ set devices {
     {hv_pmos Mcp {w=0.5u l=40u} {sink pg vdd vdd} "10 nA reference for z"}
     {hv_nmos Mdn {w=1u l=4u} {sink sink vss vss} ""}
     {hv_nmos Mzn {w=1u l=4u} {z sink vss vss} ""}
+    {hv_pmos Mrun {w=2u l=4u} {run pg vdd vdd} "copy of about 0.3 uA: run rises only with core current"}
+    {hv_pmos Mbl1 {w=0.3u l=100u} {bias vss bl1 vdd} "leaker sets a pull-down of 50 nA to 120 nA on run"}
+    {hv_pmos Mbl2 {w=0.3u l=100u} {bl1 vss bl2 vdd} ""}
+    {hv_pmos Mbl3 {w=0.3u l=100u} {bl2 vss bl3 vdd} ""}
+    {hv_pmos Mbl4 {w=0.3u l=100u} {bl3 vss vdd vdd} ""}
+    {hv_nmos Mbn {w=1u l=4u} {bias bias vss vss} ""}
+    {hv_nmos Mrl {w=1u l=4u} {run bias vss vss} "at low vdd this still beats the leakage of Mrun by decades"}
     {hv_pmos Mi1p {w=0.5u l=0.5u} {zb z vdd vdd} ""}
     {hv_nmos Mi1n {w=0.5u l=0.5u} {zb z vss vss} ""}
-    {hv_pmos Mn1p {w=0.5u l=0.5u} {r1 zb vdd vdd} "ready only when z is high and kick is low"}
-    {hv_pmos Mn2p {w=0.5u l=0.5u} {r kick r1 vdd} ""}
+    {hv_pmos Mi3p {w=0.5u l=0.5u} {run_b run vdd vdd} ""}
+    {hv_nmos Mi3n {w=0.5u l=0.5u} {run_b run vss vss} ""}
+    {hv_pmos Mn1p {w=0.5u l=0.5u} {r1 zb vdd vdd} "ready only when z and run are high and kick is low"}
+    {hv_pmos Mn2p {w=0.5u l=0.5u} {r2 kick r1 vdd} ""}
+    {hv_pmos Mn3p {w=0.5u l=0.5u} {r run_b r2 vdd} ""}
     {hv_nmos Mn1n {w=0.5u l=0.5u} {r zb vss vss} ""}
     {hv_nmos Mn2n {w=0.5u l=0.5u} {r kick vss vss} ""}
+    {hv_nmos Mn3n {w=0.5u l=0.5u} {r run_b vss vss} ""}
     {hv_pmos Mi2p {w=0.5u l=0.5u} {rb r vdd vdd} ""}
     {hv_nmos Mi2n {w=0.5u l=0.5u} {rb r vss vss} ""}
     {hv_nmos Mdn1 {w=1u l=0.45u} {out_b r vss vss} "HV pull-downs take vdd on the gate"}
@@ -115,5 +126,6 @@ set devices {
     {lv_nmos Mon {w=0.5u l=0.13u} {ready out_b vss vss} ""}
     {cap Cz {value=10f} {z vss} "estimated wire load"}
     {cap Cs1 {value=10f} {s1 vss} "estimated wire load"}
+    {cap Crun {value=10f} {run vss} "estimated wire load"}
 }
 write_cell xschem/pawgap_ready.sch "ready detector" $devices {pg kick ready vdd dvdd vss}

@@ -106,4 +106,4 @@ After rst_n and ready are both high (each synchronised by two flip-flops), the F
 
 ## Known limits of this version
 
-The ready detector asserts at 0.78 V at ff_hot while the core is still off, because leakage at 105 C pulls its sense node up, so a slow battery ramp at that corner calibrates an unstarted core (see the design notes). PSRR at 100 kHz misses its 30 dB stretch goal since the cascodes were widened for headroom, and the drift at tt misses the 12 ppm/C stretch goal because R0 is set to centre the slow and fast corners. The crossed corners, drift on the mismatch samples, the loop bench, the model, the FSM flow and the layout are not built yet.
+The ready threshold is a CTAT stack and falls to 1.82 V at ff_hot, where the comparator no longer decides to one LSB, so a slow battery ramp at that corner ends 0.82 mV off in va - vb (see the design notes on the false ready). PSRR at 100 kHz misses its 30 dB stretch goal since the cascodes were widened for headroom, and the drift at tt misses the 12 ppm/C stretch goal because R0 is set to centre the slow and fast corners. The crossed corners, drift on the mismatch samples, the loop bench, the model, the FSM flow and the layout are not built yet.
