@@ -45,7 +45,7 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - The injector gate is pulled to ground by four times a copy of the mirror current, so the
        injector sees no gate drive once the core runs.
      - ``coreup`` bench, row injector_off (1 nA), every corner.
-     - done at tt
+     - done
    * - 5
      - With a slow battery ramp, or dvdd before vdd, reset is released while the core is starved.
        The FSM trims an unstarted core and sets done.
@@ -83,7 +83,7 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - medium
      - The DAC term is in the equation, the units are cascoded from pc and Iu is about 10 nA.
      - ``line`` bench at codes 0, 16 and 31: 0.105, 0.108 and 0.111 mV at tt (schematic).
-     - done at tt
+     - done
    * - 10
      - The rsil share moves with the sheet corners, and above about 12 % in R1 and Rout the fast
        corner passes 40 ppm/C.
@@ -97,7 +97,7 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - medium
      - Latch offset 1.15 mV one sigma, preamp gain 11 to 15.
      - ``comp`` bench, row comp_residual, 20 samples at tt.
-     - done at tt
+     - done
    * - 12
      - Nothing defined which way a trim bit steers or what comp = 1 means, so a reversed loop
        could run to code 0 or 31 and still pass the 2 % row.

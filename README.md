@@ -30,8 +30,8 @@ Every figure below comes from the schematic (no layout is drawn yet and no model
 | Vref error after calibration, whole circuit (function) | at most 2 % | 0.35 % | 1.03 % | 1.31 % | startup |
 | Calibration cycles from the start of the ramp | at most 100 | 62 | 62 | 62 | startup |
 | Settling to 0.5 % | at most 150 us | 60.8 us | 45.3 us | 60.7 us | startup |
-| Supply current, calibrated, comparator off | at most 20 uA | 11.91 uA | | | startup |
-| abs(va - vb) after calibration | at most 0.35 mV | 0.009 mV | 0.125 mV | 0.178 mV | startup |
+| Supply current, calibrated, comparator off | at most 20 uA | 12.07 uA | | | startup |
+| abs(va - vb) after calibration | at most 0.35 mV | 0.010 mV | 0.125 mV | 0.178 mV | startup |
 | Drift at 3.3 V, box method, -40 C to 105 C | at most 40 ppm/C (12 at tt, stretch) | 20.2 ppm/C (stretch not met) | 31.4 ppm/C | 34.0 ppm/C | drift |
 | Vref after the search at DC, worst of 20 samples | at most 2 % | 1.36 % | 1.94 % | 1.85 % | trim |
 | Vref at code 16, worst of 20 samples (reported) | | 1.43 % | 2.09 % | 1.77 % | trim |
@@ -45,7 +45,7 @@ Every figure below comes from the schematic (no layout is drawn yet and no model
 | Comparator current on and off | at most 10 uA and 10 nA | 3.38 uA, 0.26 nA | 1.43 uA, 0.26 nA | 6.20 uA, 1.05 nA | comp |
 | Slow ramp (dvdd first, 1 ms battery ramp): Vref error | at most 2 % | 0.20 % | 1.03 % | 1.71 % | slowramp |
 | Slow ramp: abs(va - vb) after calibration | at most 0.35 mV | 0.284 mV | 0.125 mV | 0.819 mV, not met | slowramp |
-| Slow ramp: vdd when done rises (reported) | | 2.15 V | 2.40 V | 0.78 V, a false ready | slowramp |
+| Slow ramp: vdd when done rises (reported) | | 2.15 V | 2.40 V | 1.82 V | slowramp |
 | abs(va - vb) after calibration with M5 moved by +1 mV and -1 mV | at most 0.35 mV | 0.035 mV and 0.005 mV | | | skew_up, skew_down |
 | FSM bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic |
 | Npn term of Vref, only the npn mismatch drawn, seeds 7 to 26 | 0.35 % budget | 0.33 % one sigma | | | `make npn-term` |
