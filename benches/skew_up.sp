@@ -2,6 +2,9 @@
 
 .include $ROOT/benches/startup_rig.spice
 
+* battery
+Vvdd vdd 0 pwl(0 0 10u {vdd})
+
 .control
 save v(xdut.va) v(xdut.vb) v(vref)
 alter @n.xdut.xcore.xmirror.xm5.nsg13_hv_nmos[delvto] = 1m

@@ -2,6 +2,9 @@
 
 .include $ROOT/benches/startup_rig.spice
 
+* battery
+Vvdd vdd 0 pwl(0 0 10u {vdd})
+
 .control
 save v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) v(xdut.va) v(xdut.vb)
 tran 0.1u 200u 0 0.1u

@@ -1,12 +1,11 @@
-* start-up rig: supplies, host drivers, the reference and its loads
+* start-up rig: logic supply, host drivers, the reference and its loads
 
 .include $ROOT/spice/pawgap_core.spice
 .include $ROOT/spice/pawgap_comp.spice
 .include $ROOT/spice/pawgap_cal.spice
 .include $ROOT/spice/pawgap.spice
 
-* battery and logic supply
-Vvdd vdd 0 pwl(0 0 10u {vdd})
+* logic supply
 Vdvdd dvdd 0 pwl(0 0 10u {dvdd})
 
 * host reset and clock through their drivers
