@@ -52,9 +52,10 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - high
      - pawgap_ready holds ready low until the injector has released and vdd clears a VBE, VGS and
        VSG stack. The FSM waits for ready and restarts whenever it falls.
-     - ``slowramp`` bench with dvdd first and a 1 ms vdd ramp, and a vdd dip after done. The FSM
+     - ``slowramp`` bench with dvdd first and a 1 ms vdd ramp, and ``vdip`` with a dip to 2.0 V
+       after done (rows vdip_function and vdip_clamp). The FSM
        bench checks that no strobe or code change happens while ready is low.
-     - FSM bench done, slow ramp open (see 13), vdd dip pending
+     - FSM bench and ``vdip`` bench done, slow ramp open (see 13)
    * - 6
      - Without NMOS cascodes on the clamp pair, line and PSRR rest on gm5 ro5 alone.
      - high
@@ -68,7 +69,7 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - M1 and M3 units of 500 um2. With only the MOS mismatch drawn, Vref spreads by 0.24 % one
        sigma after the search (all MOS devices together).
      - 20-sample spread of I(M3)/(2 I(M1)), loop and coreup at every corner.
-     - coreup done, spread and loop pending
+     - coreup and ``loop`` done, spread pending
    * - 8
      - The first trimmed-Vref budget had no margin and read the median worst of 20 as a bound.
      - high

@@ -49,7 +49,10 @@ Every figure below comes from the schematic (no layout is drawn yet and no model
 | abs(va - vb) after calibration with M5 moved by +1 mV and -1 mV | at most 0.35 mV | 0.035 mV and 0.005 mV | | | skew_up, skew_down |
 | FSM bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic |
 | Npn term of Vref, only the npn mismatch drawn, seeds 7 to 26 | 0.35 % budget | 0.33 % one sigma | | | `make npn-term` |
-| Model against transistors, phase margin, flow slack | | not built | | | pending |
+| Battery dip to 2.0 V after calibration: Vref error | at most 2 % | RESULT_VDIP_TT | RESULT_VDIP_SS | RESULT_VDIP_FF | vdip |
+| Battery dip: abs(va - vb) after recalibration | at most 0.35 mV | RESULT_VDIPC_TT | RESULT_VDIPC_SS | RESULT_VDIPC_FF | vdip |
+| Phase margin of the core loop (180 where the loop gain never reaches 0 dB) | at least 45 deg | RESULT_PM_TT | RESULT_PM_SS | RESULT_PM_FF | loop |
+| Model against transistors, flow slack | | not built | | | pending |
 
 ## Getting started
 
@@ -106,4 +109,4 @@ After rst_n and ready are both high (each synchronised by two flip-flops), the F
 
 ## Known limits of this version
 
-The ready threshold is a CTAT stack and falls to 1.82 V at ff_hot, where the comparator no longer decides to one LSB, so a slow battery ramp at that corner ends 0.82 mV off in va - vb (see the design notes on the false ready). PSRR at 100 kHz misses its 30 dB stretch goal since the cascodes were widened for headroom, and the drift at tt misses the 12 ppm/C stretch goal because R0 is set to centre the slow and fast corners. The crossed corners, drift on the mismatch samples, the loop bench, the model, the FSM flow and the layout are not built yet.
+The ready threshold is a CTAT stack and falls to 1.82 V at ff_hot, where the comparator no longer decides to one LSB, so a slow battery ramp at that corner ends 0.82 mV off in va - vb (see the design notes on the false ready). PSRR at 100 kHz misses its 30 dB stretch goal since the cascodes were widened for headroom, and the drift at tt misses the 12 ppm/C stretch goal because R0 is set to centre the slow and fast corners. The crossed corners, drift on the mismatch samples, the model, the FSM flow and the layout are not built yet.
