@@ -69,7 +69,8 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - M1 and M3 units of 500 um2. With only the MOS mismatch drawn, Vref spreads by 0.24 % one
        sigma after the search (all MOS devices together).
      - 20-sample spread of I(M3)/(2 I(M1)), loop and coreup at every corner.
-     - coreup and ``loop`` done, spread pending
+     - ``mirror`` bench, row mirror_ratio: 0.251 % one sigma, open and listed. coreup and ``loop``
+       done
    * - 8
      - The first trimmed-Vref budget had no margin and read the median worst of 20 as a bound.
      - high

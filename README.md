@@ -41,6 +41,7 @@ Every figure below comes from the schematic (no layout is drawn yet and no model
 | Core alone after a 1 ms ramp | 0.95 V to 1.05 V | 0.9964 V | 0.9891 V | 1.0121 V | coreup |
 | Injector current once started | at most 1 nA | 1.3e-06 nA | 1.7e-10 nA | 0.00076 nA | coreup |
 | Least VDS - VDSAT of the stacked devices | at least 50 mV | 130 mV | 100 mV | 84 mV | headroom |
+| Output mirror I(M3)/(2 I(M1)), one sigma of 20 samples | at most 0.2 % | RESULT_MIR_TT, not met | | | mirror |
 | Comparator residual offset, one sigma of 20 samples | at most 0.2 mV | 0.097 mV | | | comp |
 | Comparator current on and off | at most 10 uA and 10 nA | 3.38 uA, 0.26 nA | 1.43 uA, 0.26 nA | 6.20 uA, 1.05 nA | comp |
 | Slow ramp (dvdd first, 1 ms battery ramp): Vref error | at most 2 % | 0.20 % | 1.03 % | 1.71 % | slowramp |
@@ -93,7 +94,7 @@ The subcircuit is `pawgap vref done trim4 trim3 trim2 trim1 trim0 clk rst_n vdd 
 
 ## Calibration
 
-After rst_n and ready are both high (each synchronised by two flip-flops), the FSM enables the preamp for 16 cycles, auto-zeroes it for 4, tries each bit from the top for 4 cycles and finishes in 2, so done rises 42 cycles after the later release. A fall of ready returns the code to 16 and clears done. A trim bit of 1 steers its units through M5, which lowers va, and comp = 1 means va > vb at the strobe, so a bit is kept while comp is 1. One LSB moves va - vb by about 0.13 mV.
+After rst_n and ready are both high (each synchronised by two flip-flops), the FSM spends 16 cycles settling, auto-zeroes the preamp for 4, tries each bit from the top for 4 cycles and finishes in 2, so done rises on the 42nd clock edge after the later release. The synchronisers take 3 of the 16 settling cycles, so the preamp is enabled for 13 cycles before auto-zero. A fall of ready returns the code to 16 and clears done. A trim bit of 1 steers its units through M5, which lowers va, and comp = 1 means va > vb at the strobe, so a bit is kept while comp is 1. One LSB moves va - vb by about 0.13 mV.
 
 ## Layout of the work tree
 
