@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no layout is drawn yet and no model
 | Core alone after a 1 ms ramp | 0.95 V to 1.05 V | 0.9964 V | 0.9891 V | 1.0121 V | coreup |
 | Injector current once started | at most 1 nA | 1.3e-06 nA | 1.7e-10 nA | 0.00076 nA | coreup |
 | Least VDS - VDSAT of the stacked devices | at least 50 mV | 130 mV | 100 mV | 84 mV | headroom |
-| Output mirror I(M3)/(2 I(M1)), one sigma of 20 samples | at most 0.2 % | RESULT_MIR_TT, not met | | | mirror |
+| Output mirror I(M3)/(2 I(M1)), one sigma of 20 samples | at most 0.2 % | 0.251 %, not met | | | mirror |
 | Comparator residual offset, one sigma of 20 samples | at most 0.2 mV | 0.097 mV | | | comp |
 | Comparator current on and off | at most 10 uA and 10 nA | 3.38 uA, 0.26 nA | 1.43 uA, 0.26 nA | 6.20 uA, 1.05 nA | comp |
 | Slow ramp (dvdd first, 1 ms battery ramp): Vref error | at most 2 % | 0.20 % | 1.03 % | 1.71 % | slowramp |
@@ -50,9 +50,9 @@ Every figure below comes from the schematic (no layout is drawn yet and no model
 | abs(va - vb) after calibration with M5 moved by +1 mV and -1 mV | at most 0.35 mV | 0.035 mV and 0.005 mV | | | skew_up, skew_down |
 | FSM bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic |
 | Npn term of Vref, only the npn mismatch drawn, seeds 7 to 26 | 0.35 % budget | 0.33 % one sigma | | | `make npn-term` |
-| Battery dip to 2.0 V after calibration: Vref error | at most 2 % | RESULT_VDIP_TT | RESULT_VDIP_SS | RESULT_VDIP_FF | vdip |
-| Battery dip: abs(va - vb) after recalibration | at most 0.35 mV | RESULT_VDIPC_TT | RESULT_VDIPC_SS | RESULT_VDIPC_FF | vdip |
-| Phase margin of the core loop (180 where the loop gain never reaches 0 dB) | at least 45 deg | RESULT_PM_TT | RESULT_PM_SS | RESULT_PM_FF | loop |
+| Battery dip to 2.0 V after calibration: Vref error | at most 2 % | 0.35 % | 1.03 % | 1.31 % | vdip |
+| Battery dip: abs(va - vb) after recalibration | at most 0.35 mV | 0.010 mV | 0.125 mV | 0.178 mV | vdip |
+| Phase margin of the core loop (180 where the loop gain never reaches 0 dB) | at least 45 deg | 180 deg | 180 deg | 180 deg | loop |
 | Model against transistors, flow slack | | not built | | | pending |
 
 ## Getting started
