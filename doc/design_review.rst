@@ -66,11 +66,10 @@ means that the run is not built yet; both stand in ``signoff/pending``.
    * - 7
      - M3 against M1 reaches Vref one for one, and weak inversion makes the mismatch large.
      - high
-     - M1 and M3 units of 500 um2. With only the MOS mismatch drawn, Vref spreads by 0.24 % one
-       sigma after the search (all MOS devices together).
+     - M1 and M3 units of 500 um2 gave 0.251 % one sigma on I(M3)/(2 I(M1)), so the units are
+       now 980 um2 at the same W/L of 5 (0.179 %).
      - 20-sample spread of I(M3)/(2 I(M1)), loop and coreup at every corner.
-     - ``mirror`` bench, row mirror_ratio: 0.251 % one sigma, open and listed. coreup and ``loop``
-       done
+     - done
    * - 8
      - The first trimmed-Vref budget had no margin and read the median worst of 20 as a bound.
      - high

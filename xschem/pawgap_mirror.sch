@@ -5,25 +5,25 @@ V {}
 S {}
 E {}
 T {PMOS mirror} -40 -120 0 0 0.4 0.4 {}
-T {500 um2 a unit: M3/M1 within 0.2 % (one sigma)} 40 -60 0 0 0.2 0.2 {}
+T {980 um2 a unit: 500 um2 gave 0.25 % (one sigma) on M3/M1 in weak inversion} 40 -60 0 0 0.2 0.2 {}
 T {W/L 5 keeps VSG near 0.9 V at 2.7 uA} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=50u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=d1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=10u w=50u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=d2}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
 T {output: two units of M1} 560 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3a l=10u w=50u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3a l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=pg}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=d3}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M3b l=10u w=50u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M3b l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pg}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=d3}
