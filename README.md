@@ -27,32 +27,32 @@ Every figure below comes from the schematic (no layout is drawn yet and no model
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| Vref error after calibration, whole circuit (function) | at most 2 % | 0.35 % | 1.03 % | 1.31 % | startup |
+| Vref error after calibration, whole circuit (function) | at most 2 % | 0.42 % | 1.11 % | 1.26 % | startup |
 | Calibration cycles from the start of the ramp | at most 100 | 62 | 62 | 62 | startup |
-| Settling to 0.5 % | at most 150 us | 60.8 us | 45.3 us | 60.7 us | startup |
+| Settling to 0.5 % | at most 150 us | 46.9 us | 45.1 us | 48.6 us | startup |
 | Supply current, calibrated, comparator off | at most 20 uA | 12.07 uA | | | startup |
-| abs(va - vb) after calibration | at most 0.35 mV | 0.010 mV | 0.125 mV | 0.178 mV | startup |
-| Drift at 3.3 V, box method, -40 C to 105 C | at most 40 ppm/C (12 at tt, stretch) | 20.2 ppm/C (stretch not met) | 31.4 ppm/C | 34.0 ppm/C | drift |
-| Vref after the search at DC, worst of 20 samples | at most 2 % | 1.36 % | 1.94 % | 1.85 % | trim |
-| Vref at code 16, worst of 20 samples (reported) | | 1.43 % | 2.09 % | 1.77 % | trim |
-| PSRR at 1 kHz, worst of 2.4, 3.3 and 3.6 V | at least 40 dB | 64.9 dB | 63.0 dB | 64.6 dB | psrr |
-| PSRR at 100 kHz (stretch, not met) | at least 30 dB | 26.4 dB | 24.6 dB | 28.4 dB | psrr |
+| abs(va - vb) after calibration | at most 0.35 mV | 0.010 mV | 0.126 mV | 0.179 mV | startup |
+| Drift at 3.3 V, box method, -40 C to 105 C | at most 40 ppm/C (12 at tt, stretch) | 18.4 ppm/C (stretch not met) | 29.5 ppm/C | 36.9 ppm/C | drift |
+| Vref after the search at DC, worst of 20 samples | at most 2 % | 1.36 % | 1.94 % | 1.71 % | trim |
+| Vref at code 16, worst of 20 samples (reported) | | 1.44 % | 2.08 % | 1.66 % | trim |
+| PSRR at 1 kHz, worst of 2.4, 3.3 and 3.6 V | at least 40 dB | 64.9 dB | 63.0 dB | 64.7 dB | psrr |
+| PSRR at 100 kHz (stretch, not met) | at least 30 dB | 27.1 dB | 25.2 dB | 29.2 dB | psrr |
 | Line regulation, 2.4 V to 3.6 V, worst of codes 0, 16, 31 | at most 10 mV | 0.13 mV | 0.15 mV | 0.18 mV | line |
-| Core alone after a 1 ms ramp | 0.95 V to 1.05 V | 0.9964 V | 0.9891 V | 1.0121 V | coreup |
+| Core alone after a 1 ms ramp | 0.95 V to 1.05 V | 0.9958 V | 0.9882 V | 1.0116 V | coreup |
 | Injector current once started | at most 1 nA | 1.3e-06 nA | 1.7e-10 nA | 0.00076 nA | coreup |
 | Least VDS - VDSAT of the stacked devices | at least 50 mV | 130 mV | 100 mV | 84 mV | headroom |
-| Output mirror I(M3)/(2 I(M1)), one sigma of 20 samples | at most 0.2 % | 0.251 %, not met | | | mirror |
+| Phase margin of the core loop (180 where the loop gain never reaches 0 dB) | at least 45 deg | 180 deg | 180 deg | 180 deg | loop |
+| Output mirror I(M3)/(2 I(M1)), one sigma of 20 samples | at most 0.2 % | 0.179 % | | | mirror |
 | Comparator residual offset, one sigma of 20 samples | at most 0.2 mV | 0.097 mV | | | comp |
 | Comparator current on and off | at most 10 uA and 10 nA | 3.38 uA, 0.26 nA | 1.43 uA, 0.26 nA | 6.20 uA, 1.05 nA | comp |
-| Slow ramp (dvdd first, 1 ms battery ramp): Vref error | at most 2 % | 0.20 % | 1.03 % | 1.71 % | slowramp |
-| Slow ramp: abs(va - vb) after calibration | at most 0.35 mV | 0.284 mV | 0.125 mV | 0.819 mV, not met | slowramp |
+| Slow ramp (dvdd first, 1 ms battery ramp): Vref error | at most 2 % | 0.26 % | 1.11 % | 1.67 % | slowramp |
+| Slow ramp: abs(va - vb) after calibration | at most 0.35 mV | 0.286 mV | 0.126 mV | 0.824 mV, not met | slowramp |
 | Slow ramp: vdd when done rises (reported) | | 2.15 V | 2.40 V | 1.82 V | slowramp |
-| abs(va - vb) after calibration with M5 moved by +1 mV and -1 mV | at most 0.35 mV | 0.035 mV and 0.005 mV | | | skew_up, skew_down |
+| Battery dip to 2.0 V after calibration: Vref error | at most 2 % | 0.42 % | 1.11 % | 1.26 % | vdip |
+| Battery dip: abs(va - vb) after recalibration | at most 0.35 mV | 0.010 mV | 0.126 mV | 0.179 mV | vdip |
+| abs(va - vb) after calibration with M5 moved by +1 mV and -1 mV | at most 0.35 mV | 0.040 mV and 0.011 mV | | | skew_up, skew_down |
 | FSM bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic |
 | Npn term of Vref, only the npn mismatch drawn, seeds 7 to 26 | 0.35 % budget | 0.33 % one sigma | | | `make npn-term` |
-| Battery dip to 2.0 V after calibration: Vref error | at most 2 % | 0.35 % | 1.03 % | 1.31 % | vdip |
-| Battery dip: abs(va - vb) after recalibration | at most 0.35 mV | 0.010 mV | 0.125 mV | 0.178 mV | vdip |
-| Phase margin of the core loop (180 where the loop gain never reaches 0 dB) | at least 45 deg | 180 deg | 180 deg | 180 deg | loop |
 | Model against transistors, flow slack | | not built | | | pending |
 
 ## Getting started

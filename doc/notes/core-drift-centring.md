@@ -11,3 +11,5 @@ Three R0 values were run in the drift bench at all three corners (schematic):
 | 63.1 kohm | 20.1 | 31.0 | 33.2 |
 
 R0 is now 63.1 kohm, which tilts every corner slightly downward and leaves the worst corner at about 34 ppm/C. The tt figure misses the 12 ppm/C stretch row because of that tilt. These runs use nominal devices, and npn mismatch adds a slope of its own.
+
+After the mirror units were doubled in area (see the note on the output mirror spread) the same bench gives 18.4, 29.5 and 36.9 ppm/C at tt, ss_cold and ff_hot, so the ff_hot margin to the 40 ppm/C row is now small.
