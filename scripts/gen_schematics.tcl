@@ -53,6 +53,20 @@ proc write_cell {path title devices ports} {
     puts "wrote $path"
 }
 
+# Four 0.3 um by 100 um PMOS in series with their gates on vss, feeding node
+proc leaker {prefix node comment} {
+    set net [string range $prefix 1 end]
+    set devices {}
+    set drain $node
+    foreach index {1 2 3 4} {
+        set source [expr {$index < 4 ? "$net$index" : "vdd"}]
+        lappend devices [list hv_pmos $prefix$index {w=0.3u l=100u} [list $drain vss $source vdd] \
+            [expr {$index == 1 ? $comment : ""}]]
+        set drain $source
+    }
+    return $devices
+}
+
 # Trim DAC
 set devices {}
 foreach bit {4 3 2 1 0} {
@@ -74,11 +88,8 @@ write_cell xschem/pawgap_trim.sch "5-bit steered trim current" $devices \
     {t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b da db va vb pg pc vdd vss}
 
 # Start-up injector
-set devices {
-    {hv_pmos Ml1 {w=0.3u l=100u} {kick vss l1 vdd} "four 100 um leakers pull kick up with about 50 nA"}
-    {hv_pmos Ml2 {w=0.3u l=100u} {l1 vss l2 vdd} ""}
-    {hv_pmos Ml3 {w=0.3u l=100u} {l2 vss l3 vdd} ""}
-    {hv_pmos Ml4 {w=0.3u l=100u} {l3 vss vdd vdd} ""}
+set devices [leaker Ml kick "four 100 um leakers pull kick up with about 50 nA"]
+lappend devices {*}{
     {hv_pmos Mcp {w=5u l=40u} {copy pg vdd vdd} "copy of the mirror current, about 100 nA"}
     {hv_nmos Md {w=1u l=4u} {copy copy vss vss} ""}
     {hv_nmos Mk[3:0] {w=1u l=4u} {kick copy vss vss} "four times the copy: kick goes to full rail"}
@@ -99,10 +110,9 @@ set devices {
     {hv_nmos Mdn {w=1u l=4u} {sink sink vss vss} ""}
     {hv_nmos Mzn {w=1u l=4u} {z sink vss vss} ""}
     {hv_pmos Mrun {w=2u l=4u} {run pg vdd vdd} "copy of about 0.3 uA: run rises only with core current"}
-    {hv_pmos Mbl1 {w=0.3u l=100u} {bias vss bl1 vdd} "leaker sets a pull-down of 50 nA to 120 nA on run"}
-    {hv_pmos Mbl2 {w=0.3u l=100u} {bl1 vss bl2 vdd} ""}
-    {hv_pmos Mbl3 {w=0.3u l=100u} {bl2 vss bl3 vdd} ""}
-    {hv_pmos Mbl4 {w=0.3u l=100u} {bl3 vss vdd vdd} ""}
+}
+lappend devices {*}[leaker Mbl bias "leaker sets a pull-down of 50 nA to 120 nA on run"]
+lappend devices {*}{
     {hv_nmos Mbn {w=1u l=4u} {bias bias vss vss} ""}
     {hv_nmos Mrl {w=1u l=4u} {run bias vss vss} "at low vdd this still beats the leakage of Mrun by decades"}
     {hv_pmos Mi1p {w=0.5u l=0.5u} {zb z vdd vdd} ""}
