@@ -12,12 +12,15 @@ CELLS := mirror npn res trim start ready lvshift preamp latch
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/pawgap_$(cell).spice)
 GENERATED := xschem/pawgap_trim.sch xschem/pawgap_start.sch xschem/pawgap_ready.sch
 COSIM := build/rtl/pawgap_cal_cosim.vvp
+DRAWN := npn
+GDS := $(foreach cell,$(DRAWN),build/gds/pawgap_$(cell).gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # xschem keeps its settings under HOME, so give it a folder of its own
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist schematics sch cal corners mc npn-term test-tcl logic test clean
+.PHONY: all netlist schematics layout pex sch cal corners mc npn-term test-tcl logic test clean
 
 all: netlist
 
@@ -35,6 +38,13 @@ build/netlist/%.spice: xschem/%.sch
 $(COSIM): rtl/pawgap_cal_cosim.sv rtl/pawgap_cal.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s pawgap_cal_cosim rtl/pawgap_cal_cosim.sv rtl/pawgap_cal.sv
+
+# Draw the core blocks
+layout: $(GDS)
+
+build/gds/pawgap_npn.gds: layout/pawgap_npn.tcl
+	@mkdir -p build/gds
+	PDK_ROOT=$(PDK_ROOT) $(MAGIC) $<
 
 # Whole reference at typical
 sch: netlist
@@ -54,13 +64,19 @@ corners: netlist
 	  done; \
 	done
 
-# Trim search on 20 mismatch samples from seed SEED on
+# Trim search and drift on 20 mismatch samples drawn from seed SEED, every corner
+MC_GROUPS ?= all
 mc: netlist
-	tclsh scripts/mc.tcl $(SEED) 20
+	@mkdir -p build/mc/$(MC_GROUPS)_$(SEED)
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) trim --corner $$corner --seed $(SEED) --samples 20 -j 4 \
+	    | tee build/mc/$(MC_GROUPS)_$(SEED)/$$corner.log || exit 1; \
+	  cp build/signoff/pawgap.sim.trim/spec/values.csv build/mc/$(MC_GROUPS)_$(SEED)/$$corner.csv; \
+	done
 
 # Npn term of the trimmed error: only the npn mismatch drawn
-npn-term: netlist
-	PAWGAP_MISMATCH=hbt tclsh scripts/mc.tcl $(SEED) 20
+npn-term:
+	PAWGAP_MISMATCH=hbt $(MAKE) mc MC_GROUPS=hbt
 
 test-tcl:
 	tclsh tests/run.tcl
@@ -68,7 +84,7 @@ test-tcl:
 logic:
 	bash tb/run_logic.sh
 
-test: netlist test-tcl
+test: netlist layout test-tcl
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
