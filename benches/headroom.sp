@@ -1,26 +1,8 @@
 * headroom of the stacked core devices
 
-.include $ROOT/spice/pawgap_core.spice
+.include $ROOT/benches/dc_rig.spice
 
 Vvdd vdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-
-* trim code 16 from the logic through its output resistance
-Vcode4 code4 0 {dvdd}
-Vcode0 code0 0 0
-Rtrim4 code4 trim4 1k
-Rtrim3 code0 trim3 1k
-Rtrim2 code0 trim2 1k
-Rtrim1 code0 trim1 1k
-Rtrim0 code0 trim0 1k
-
-Xcore trim4 trim3 trim2 trim1 trim0 vref va vb ready vdd dvdd 0 pawgap_core
-
-* ADC reference buffer
-Rload vref 0 10meg
-Cload vref 0 2p
-
-.nodeset v(xcore.pg)={vdd-0.85} v(va)=0.62 v(vb)=0.62 v(vref)=1 v(xcore.xmirror.ng)=1.4
 
 .control
 op
@@ -33,6 +15,8 @@ let xm3a = (abs(@n.xcore.xmirror.xm3a.nsg13_hv_pmos[vds]) - @n.xcore.xmirror.xm3
 echo "margin_xm3a_mv = $&xm3a"
 let xm3b = (abs(@n.xcore.xmirror.xm3b.nsg13_hv_pmos[vds]) - @n.xcore.xmirror.xm3b.nsg13_hv_pmos[vdss]) * 1e3
 echo "margin_xm3b_mv = $&xm3b"
+let xm3c = (abs(@n.xcore.xmirror.xm3c.nsg13_hv_pmos[vds]) - @n.xcore.xmirror.xm3c.nsg13_hv_pmos[vdss]) * 1e3
+echo "margin_xm3c_mv = $&xm3c"
 let xm1c = (abs(@n.xcore.xmirror.xm1c.nsg13_hv_pmos[vds]) - @n.xcore.xmirror.xm1c.nsg13_hv_pmos[vdss]) * 1e3
 echo "margin_xm1c_mv = $&xm1c"
 let xm2c = (abs(@n.xcore.xmirror.xm2c.nsg13_hv_pmos[vds]) - @n.xcore.xmirror.xm2c.nsg13_hv_pmos[vdss]) * 1e3
@@ -41,6 +25,8 @@ let xm3ca = (abs(@n.xcore.xmirror.xm3ca.nsg13_hv_pmos[vds]) - @n.xcore.xmirror.x
 echo "margin_xm3ca_mv = $&xm3ca"
 let xm3cb = (abs(@n.xcore.xmirror.xm3cb.nsg13_hv_pmos[vds]) - @n.xcore.xmirror.xm3cb.nsg13_hv_pmos[vdss]) * 1e3
 echo "margin_xm3cb_mv = $&xm3cb"
+let xm3cc = (abs(@n.xcore.xmirror.xm3cc.nsg13_hv_pmos[vds]) - @n.xcore.xmirror.xm3cc.nsg13_hv_pmos[vdss]) * 1e3
+echo "margin_xm3cc_mv = $&xm3cc"
 let xm5 = (abs(@n.xcore.xmirror.xm5.nsg13_hv_nmos[vds]) - @n.xcore.xmirror.xm5.nsg13_hv_nmos[vdss]) * 1e3
 echo "margin_xm5_mv = $&xm5"
 let xm6 = (abs(@n.xcore.xmirror.xm6.nsg13_hv_nmos[vds]) - @n.xcore.xmirror.xm6.nsg13_hv_nmos[vdss]) * 1e3
@@ -52,10 +38,12 @@ echo "margin_xm6c_mv = $&xm6c"
 let least = min(xm1, xm2)
 let least = min(least, xm3a)
 let least = min(least, xm3b)
+let least = min(least, xm3c)
 let least = min(least, xm1c)
 let least = min(least, xm2c)
 let least = min(least, xm3ca)
 let least = min(least, xm3cb)
+let least = min(least, xm3cc)
 let least = min(least, xm5)
 let least = min(least, xm6)
 let least = min(least, xm5c)

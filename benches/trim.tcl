@@ -15,9 +15,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
     }
 }
 set root [pwd]
+source [file join $root tcl measure.tcl]
 set folder $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
-foreach path [list $header $env(SIGNOFF_NETLIST) [file join $root spice pawgap_core.spice]] {
+foreach path [list $header $env(SIGNOFF_NETLIST) [file join $root spice pawgap_core.spice] [file join $root benches dc_rig.spice]] {
     if {![file readable $path]} {
         fail "$path: missing"
     }
@@ -58,25 +59,11 @@ set out [open $deck w]
 puts $out "* trim search at DC"
 puts $out ".include $header"
 puts $out ".include $env(SIGNOFF_NETLIST)"
-puts $out ".include [file join $root spice pawgap_core.spice]"
-puts $out {
-Vvdd vdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
-Vcode4 code4 0 {dvdd}
-Vcode3 code3 0 0
-Vcode2 code2 0 0
-Vcode1 code1 0 0
-Vcode0 code0 0 0
-Rtrim4 code4 trim4 1k
-Rtrim3 code3 trim3 1k
-Rtrim2 code2 trim2 1k
-Rtrim1 code1 trim1 1k
-Rtrim0 code0 trim0 1k
-Xcore trim4 trim3 trim2 trim1 trim0 vref va vb ready vdd dvdd 0 pawgap_core
-Rload vref 0 10meg
-Cload vref 0 2p
-.nodeset v(xcore.pg)={vdd-0.85} v(va)=0.62 v(vb)=0.62 v(vref)=1 v(xcore.xmirror.ng)=1.4
-.end}
+set source [open [file join $root benches dc_rig.spice]]
+puts $out [string map [list {$ROOT} $root] [read $source]]
+close $source
+puts $out "Vvdd vdd 0 {vdd}"
+puts $out ".end"
 close $out
 
 # Start ngspice in pipe mode and keep it for the whole search
@@ -152,6 +139,23 @@ foreach bit {4 3 2 1 0} {
 # Read the trimmed point
 lassign [solve] va vb vref
 set error [expr {abs($vref - 1.0) * 100.0}]
+
+# Sweep temperature with the code held
+progress "sweeping temperature at code $code"
+ask "dc temp -40 105 5"
+set temperatures {}
+set sweep {}
+foreach line [ask "print v(vref)"] {
+    if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s*$} $line -> temperature value]} {
+        lappend temperatures $temperature
+        lappend sweep $value
+    }
+}
+if {[llength $temperatures] != 30} {
+    fail "temperature sweep gave [llength $temperatures] points, 30 expected (see trim.log)"
+}
+set drift [measure::box_drift $temperatures $sweep]
+set slope [measure::slope $temperatures $sweep]
 puts $spice quit
 catch {close $spice}
 close $log
@@ -161,3 +165,5 @@ puts [format "clamp_offset_mv = %.5f" [expr {($va - $vb) * 1e3}]]
 puts [format "vref_v = %.6f" $vref]
 puts [format "vref_raw_err_pct = %.5f" $raw_error]
 puts [format "vref_err_pct = %.5f" $error]
+puts [format "drift_ppm = %.4f" $drift]
+puts [format "slope_ppm = %.4f" $slope]

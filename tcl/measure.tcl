@@ -261,3 +261,44 @@ proc measure::window_mean {times values from to} {
     set area [expr {$area + 0.5 * ($value + $previous_value) * ($to - $previous_time)}]
     return [expr {$area / ($to - $from)}]
 }
+
+# Least-squares slope in ppm/C of the mean
+proc measure::slope {temperatures voltages} {
+    set caller slope
+    set count [series $caller temperature $temperatures 2]
+    series $caller voltage $voltages 2
+    same_length $caller temperature $temperatures voltage $voltages
+
+    set mean_t [expr {[tcl::mathop::+ {*}$temperatures] / double($count)}]
+    set mean_v [expr {[tcl::mathop::+ {*}$voltages] / double($count)}]
+    if {$mean_v == 0} {
+        error "$caller: voltage has a mean of zero"
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach t $temperatures v $voltages {
+        set sxx [expr {$sxx + ($t - $mean_t) ** 2}]
+        set sxy [expr {$sxy + ($t - $mean_t) * ($v - $mean_v)}]
+    }
+    if {$sxx == 0} {
+        error "$caller: temperature does not vary (all [lindex $temperatures 0])"
+    }
+    return [expr {$sxy / $sxx / abs($mean_v) * 1e6}]
+}
+
+# Highest value from a time on
+proc measure::peak {times values from} {
+    set caller peak
+    axis $caller time $times
+    series $caller value $values
+    same_length $caller time $times value $values
+    within $caller start $from $times
+
+    set highest [value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time >= $from && $value > $highest} {
+            set highest $value
+        }
+    }
+    return $highest
+}

@@ -197,3 +197,66 @@ case "window mean rejects garbled inputs" {
     check_error "window_mean: value point 2 is \"-\"*" {measure::window_mean {0 1 2} {1 1 -} 0 2}
     check_error "window_mean: time does not advance*" {measure::window_mean {1 1 1} {1 1 1} 1 1}
 }
+
+case "slope of a straight line with a known ppm/C" {
+    # V = 1 + 20e-6 (T - 32.5) on T = -40..105: the mean is 1, so the slope is 20 ppm/C.
+    # A fit that used the end points or the first point as the reference would also give 20,
+    # so a bowed curve is added: V + 1e-6 (T - 32.5)^2 keeps the slope at 20 by symmetry.
+    set temperatures {}
+    set line {}
+    set bowed {}
+    for {set t -40} {$t <= 105} {incr t 5} {
+        lappend temperatures $t
+        lappend line [expr {1.0 + 20e-6 * ($t - 32.5)}]
+        lappend bowed [expr {1.0 + 20e-6 * ($t - 32.5) + 1e-6 * ($t - 32.5) ** 2}]
+    }
+    check_near [measure::slope $temperatures $line] 20.0 1e-6 "line"
+    set mean [expr {[tcl::mathop::+ {*}$bowed] / double([llength $bowed])}]
+    check_near [measure::slope $temperatures $bowed] [expr {20.0 / $mean}] 1e-6 "bowed"
+}
+
+case "slope keeps its sign in both sweep orders" {
+    set rising {}
+    set falling {}
+    for {set t -40} {$t <= 105} {incr t 5} {
+        lappend rising $t
+        set falling [linsert $falling 0 $t]
+    }
+    set down {}
+    foreach t $rising {
+        lappend down [expr {2.0 - 60e-6 * $t}]
+    }
+    set expected [expr {-60e-6 / (2.0 - 60e-6 * 32.5) * 1e6}]
+    check_near [measure::slope $rising $down] $expected 1e-6 "cold to hot"
+    check_near [measure::slope $falling [lreverse $down]] $expected 1e-6 "hot to cold"
+}
+
+case "slope rejects garbled inputs" {
+    check_error "slope: temperature is empty" {measure::slope {} {1.0 1.0}}
+    check_error "slope: voltage point 1 is \"x\"*" {measure::slope {0 10} {1.0 x}}
+    check_error "slope: temperature has 3 points but voltage has 2" {measure::slope {0 10 20} {1.0 1.1}}
+    check_error "slope: temperature does not vary*" {measure::slope {27 27} {1.0 1.1}}
+    check_error "slope: voltage has a mean of zero" {measure::slope {0 10} {-1.0 1.0}}
+}
+
+case "peak of a start-up overshoot" {
+    # An overshoot to 1.5 V at 3 us on the way to 1.0 V; before 1 us the supply ramp reads 2 V.
+    set times {0 0.5e-6 1e-6 2e-6 3e-6 4e-6 6e-6 10e-6}
+    set values {0 2.0 0.2 1.2 1.5 1.1 1.0 1.0}
+    check_near [measure::peak $times $values 1e-6] 1.5 1e-12 "overshoot"
+    check_near [measure::peak $times $values 0] 2.0 1e-12 "from the start"
+    check_near [measure::peak $times $values 3.5e-6] 1.3 1e-12 "interpolated start"
+}
+
+case "peak finds the highest value in both orders" {
+    set times {0 1 2 3 4}
+    check_near [measure::peak $times {1.0 1.4 1.1 1.2 1.0} 0] 1.4 1e-12 "early peak"
+    check_near [measure::peak $times {1.0 1.2 1.1 1.4 1.0} 0] 1.4 1e-12 "late peak"
+}
+
+case "peak rejects garbled inputs" {
+    check_error "peak: value is empty" {measure::peak {0 1} {} 0}
+    check_error "peak: value point 1 is \"nan\"*" {measure::peak {0 1} {1 nan} 0}
+    check_error "peak: start 5 lies outside*" {measure::peak {0 1 2} {1 1 1} 5}
+    check_error "peak: time has 3 points but value has 2" {measure::peak {0 1 2} {1 1} 0}
+}
