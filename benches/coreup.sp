@@ -17,7 +17,7 @@ Rtrim2 code0 trim2 1k
 Rtrim1 code0 trim1 1k
 Rtrim0 code0 trim0 1k
 
-Xcore trim4 trim3 trim2 trim1 trim0 vref va vb ready vdd dvdd 0 pawgap_core
+Xcore trim4 trim3 trim2 trim1 trim0 vref va vb ready hold vdd dvdd 0 pawgap_core
 
 * ADC reference buffer
 Rload vref 0 10meg

@@ -23,7 +23,7 @@ Xshift2 trim2 t2 t2_b vdd dvdd 0 pawgap_lvshift
 Xshift1 trim1 t1 t1_b vdd dvdd 0 pawgap_lvshift
 Xshift0 trim0 t0 t0_b vdd dvdd 0 pawgap_lvshift
 Xstart pg kick vdd 0 pawgap_start
-Xready pg kick ready vdd dvdd 0 pawgap_ready
+Xready pg kick ready hold vdd dvdd 0 pawgap_ready
 
 * probe: series voltage and shunt current injection at the npn side
 Vprobe vb vb_clamp dc 0 ac 1

@@ -6,6 +6,7 @@ module pawgap_cal (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       ready,
+  input  logic       hold,
   input  logic       comp,
   output logic [4:0] trim,
   output logic       en,
@@ -30,16 +31,26 @@ module pawgap_cal (
   localparam logic [4:0] MID_CODE = 5'b10000;
 
   // The two synchronisers and the idle state take the first 3 of the 16
-  // settle cycles, so done rises 42 cycles after the release of rst_n and ready.
+  // settle cycles, so done rises 50 cycles after the release of rst_n and ready.
+  // The finish step waits 10 cycles because switching the preamp off kicks
+  // Vref by about 0.5 % for 3 us, and done must mean that Vref has settled.
   localparam logic [3:0] SETTLE_LAST   = 4'd12;
   localparam logic [3:0] AUTOZERO_LAST = 4'd3;
   localparam logic [3:0] TRIAL_LAST    = 4'd3;
-  localparam logic [3:0] FINISH_LAST   = 4'd1;
+  localparam logic [3:0] FINISH_LAST   = 4'd9;
+
+  // After done, only a brown-out restarts the search: hold (the ready with
+  // hysteresis) must stay low for 32 cycles, so a battery droop keeps the code.
+  localparam logic [5:0] HOLD_FILTER = 6'd32;
 
   logic [1:0] reset_sync;
   logic [1:0] ready_sync;
+  logic [1:0] hold_sync;
   logic       reset_n;
   logic       ready_s;
+  logic       hold_s;
+  logic [5:0] hold_low;
+  logic       restart;
 
   state_t     state;
   logic [3:0] count;
@@ -61,6 +72,24 @@ module pawgap_cal (
 
   assign ready_s = ready_sync[1];
 
+  // Synchronise hold
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) hold_sync <= 2'b00;
+    else        hold_sync <= {hold_sync[0], hold};
+  end
+
+  assign hold_s = hold_sync[1];
+
+  // Count the cycles that hold has been low
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)    hold_low <= 6'd0;
+    else if (hold_s) hold_low <= 6'd0;
+    else if (hold_low != HOLD_FILTER) hold_low <= hold_low + 6'd1;
+  end
+
+  // Restart on the raw ready until done, then on a long low of hold
+  assign restart = (state == HOLD) ? !hold_s && hold_low >= HOLD_FILTER - 6'd1 : !ready_s;
+
   // Step through the sequence
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -72,7 +101,7 @@ module pawgap_cal (
       az        <= 1'b0;
       strobe    <= 1'b0;
       done      <= 1'b0;
-    end else if (!ready_s) begin
+    end else if (restart) begin
       state     <= IDLE;
       count     <= 4'd0;
       bit_index <= 3'd4;

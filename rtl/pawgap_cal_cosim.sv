@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module pawgap_cal_cosim (
-  input  logic [3:0] in,
+  input  logic [4:0] in,
   output logic [8:0] out
 );
 
@@ -12,6 +12,7 @@ module pawgap_cal_cosim (
     .rst_n  (in[1]),
     .ready  (in[2]),
     .comp   (in[3]),
+    .hold   (in[4]),
     .trim   (out[4:0]),
     .en     (out[5]),
     .az     (out[6]),

@@ -134,8 +134,21 @@ lappend devices {*}{
     {lv_pmos Mleak {w=0.15u l=20u} {out_b vss dvdd dvdd} "holds ready low while vdd is absent"}
     {lv_pmos Mop {w=1u l=0.13u} {ready out_b dvdd dvdd} ""}
     {lv_nmos Mon {w=0.5u l=0.13u} {ready out_b vss vss} ""}
+    {hv_pmos Mh1p {w=0.5u l=0.5u} {h1 kick vdd vdd} "hold needs only core current and a released kick"}
+    {hv_pmos Mh2p {w=0.5u l=0.5u} {h run_b h1 vdd} ""}
+    {hv_nmos Mh1n {w=0.5u l=0.5u} {h kick vss vss} ""}
+    {hv_nmos Mh2n {w=0.5u l=0.5u} {h run_b vss vss} ""}
+    {hv_pmos Mi4p {w=0.5u l=0.5u} {hb h vdd vdd} ""}
+    {hv_nmos Mi4n {w=0.5u l=0.5u} {hb h vss vss} ""}
+    {hv_nmos Mhdn1 {w=1u l=0.45u} {hout_b h vss vss} ""}
+    {hv_nmos Mhdn2 {w=1u l=0.45u} {hout hb vss vss} ""}
+    {lv_pmos Mhdp1 {w=0.3u l=0.5u} {hout_b hout dvdd dvdd} ""}
+    {lv_pmos Mhdp2 {w=0.3u l=0.5u} {hout hout_b dvdd dvdd} ""}
+    {lv_pmos Mhleak {w=0.15u l=20u} {hout_b vss dvdd dvdd} ""}
+    {lv_pmos Mhop {w=1u l=0.13u} {hold hout_b dvdd dvdd} ""}
+    {lv_nmos Mhon {w=0.5u l=0.13u} {hold hout_b vss vss} ""}
     {cap Cz {value=10f} {z vss} "estimated wire load"}
     {cap Cs1 {value=10f} {s1 vss} "estimated wire load"}
     {cap Crun {value=10f} {run vss} "estimated wire load"}
 }
-write_cell xschem/pawgap_ready.sch "ready detector" $devices {pg kick ready vdd dvdd vss}
+write_cell xschem/pawgap_ready.sch "ready detector" $devices {pg kick ready hold vdd dvdd vss}

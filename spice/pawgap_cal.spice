@@ -1,18 +1,16 @@
 * Calibration FSM
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-.subckt pawgap_cal clk rst_n ready comp trim4 trim3 trim2 trim1 trim0 en az strobe done dvdd vss
+.subckt pawgap_cal clk rst_n ready hold comp trim4 trim3 trim2 trim1 trim0 en az strobe done dvdd vss
 
 * Sample the inputs
 * Keep in_low equal to in_high. A band between them gives 'x', and Verilog
 * takes both 0 to x and x to 1 as a posedge, so each clock edge would clock twice.
-ain [%vd(comp vss) %vd(ready vss) %vd(rst_n vss) %vd(clk vss)]
-+ [comp_d ready_d rst_n_d clk_d] cal_in
+ain [%vd(hold vss) %vd(comp vss) %vd(ready vss) %vd(rst_n vss) %vd(clk vss)]
++ [hold_d comp_d ready_d rst_n_d clk_d] cal_in
 .model cal_in adc_bridge in_low={dvdd/2} in_high={dvdd/2}
 
 * Run the compiled FSM
-acal [comp_d ready_d rst_n_d clk_d]
+acal [hold_d comp_d ready_d rst_n_d clk_d]
 + [done_d strobe_d az_d en_d trim4_d trim3_d trim2_d trim1_d trim0_d] cal_core
 .model cal_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pawgap_cal_cosim.vvp"]
 

@@ -1,6 +1,6 @@
 * pawgap core
 
-.subckt pawgap_core trim4 trim3 trim2 trim1 trim0 vref va vb ready vdd dvdd vss
+.subckt pawgap_core trim4 trim3 trim2 trim1 trim0 vref va vb ready hold vdd dvdd vss
 
 * clamped branches and output
 Xmirror va vb da db vref pg pc vdd vss pawgap_mirror
@@ -17,6 +17,6 @@ Xshift0 trim0 t0 t0_b vdd dvdd vss pawgap_lvshift
 
 * start-up and ready
 Xstart pg kick vdd vss pawgap_start
-Xready pg kick ready vdd dvdd vss pawgap_ready
+Xready pg kick ready hold vdd dvdd vss pawgap_ready
 
 .ends pawgap_core

@@ -6,7 +6,8 @@ module pawgap_cal_tb;
 
   localparam int PERIOD = 1000;
   localparam int SYNC_EDGES = 3;
-  localparam int DONE_EDGE = 42;
+  localparam int DONE_EDGE = 50;
+  localparam int HOLD_FILTER = 32;
   localparam logic [4:0] MID_CODE = 5'b10000;
   localparam logic [8:0] IDLE_OUTPUTS = {4'b0000, MID_CODE};
   localparam int MAX_MESSAGES = 40;
@@ -15,6 +16,7 @@ module pawgap_cal_tb;
   logic       clk_on = 1'b0;
   logic       rst_n = 1'bx;
   logic       ready = 1'bx;
+  logic       hold = 1'bx;
   logic       comp = 1'bx;
   logic [4:0] trim;
   logic       en;
@@ -29,9 +31,13 @@ module pawgap_cal_tb;
   int messages = 0;
   logic [8:0] unknown_bits = '0;
   bit   reset_seen = 1'b0;
+  bit   held = 1'b0;
+  bit   pulsed = 1'b0;
+  logic [8:0] held_outputs;
 
   int run_edges = 0;
   int low_edges = 0;
+  int hold_edges = 0;
   int done_edge = -1;
   int strobes = 0;
   int quiet_strobes = 0;
@@ -44,6 +50,7 @@ module pawgap_cal_tb;
     .clk    (clk),
     .rst_n  (rst_n),
     .ready  (ready),
+    .hold   (hold),
     .comp   (comp),
     .trim   (trim),
     .en     (en),
@@ -124,6 +131,8 @@ module pawgap_cal_tb;
     else run_edges = 0;
     if (ready === 1'b0) low_edges++;
     else low_edges = 0;
+    if (hold === 1'b0) hold_edges++;
+    else hold_edges = 0;
   end
 
   // Compare with the model between edges
@@ -133,13 +142,22 @@ module pawgap_cal_tb;
       checks++;
       if (outputs !== IDLE_OUTPUTS)
         fail($sformatf("outputs %b during reset, expected %b", outputs, IDLE_OUTPUTS));
+    end else if (held && hold_edges > HOLD_FILTER + 1) begin
+      held = 1'b0;
+      checks++;
+      if (outputs !== IDLE_OUTPUTS)
+        fail($sformatf("outputs %b after %0d cycles of hold low, expected %b", outputs, hold_edges, IDLE_OUTPUTS));
+    end else if (held) begin
+      checks++;
+      if (outputs !== held_outputs)
+        fail($sformatf("outputs %b after done, expected the held %b", outputs, held_outputs));
     end else if (rst_n === 1'b1 && ready === 1'b0) begin
       if (low_edges >= SYNC_EDGES) begin
         checks++;
         if (outputs !== IDLE_OUTPUTS)
           fail($sformatf("outputs %b with ready low, expected %b", outputs, IDLE_OUTPUTS));
       end
-    end else if (rst_n === 1'b1 && ready === 1'b1) begin
+    end else if (rst_n === 1'b1 && ready === 1'b1 && !(pulsed && run_edges < SYNC_EDGES)) begin
       checks++;
       if (outputs !== model_outputs(run_edges, offset))
         fail($sformatf("outputs %b at edge %0d of offset %0d, expected %b",
@@ -150,7 +168,11 @@ module pawgap_cal_tb;
 
   // Watch for strobes and code changes while ready is low
   always @(trim, strobe) begin
-    if (rst_n === 1'b1 && ready === 1'b0 && low_edges >= SYNC_EDGES) begin
+    if (held && rst_n === 1'b1 && hold_edges <= HOLD_FILTER + 1) begin
+      checks++;
+      if (strobe !== 1'b0 || trim !== held_outputs[4:0])
+        fail($sformatf("strobe %b, code %0d after done, expected the held code %0d", strobe, trim, held_outputs[4:0]));
+    end else if (rst_n === 1'b1 && ready === 1'b0 && low_edges >= SYNC_EDGES) begin
       checks++;
       if (strobe !== 1'b0) begin
         quiet_strobes++;
@@ -180,8 +202,10 @@ module pawgap_cal_tb;
       rst_n = 1'b1;
       wait_edges(3, phase);
       ready = 1'b1;
+      hold = 1'b1;
     end else begin
       ready = 1'b1;
+      hold = 1'b1;
       wait_edges(2, phase);
       rst_n = 1'b1;
     end
@@ -199,20 +223,74 @@ module pawgap_cal_tb;
     if (strobes != 5) fail($sformatf("offset %0d: %0d strobes", level, strobes));
     $display("run %0d: offset %0d, code %0d (expected %0d), done after %0d cycles, %0s release last",
              runs, level, trim, expected, done_edge, ready_last ? "ready" : "rst_n");
+    held_outputs = outputs;
+    held = 1'b1;
   endtask
 
-  // Drop ready for a number of cycles and check the return to code 16
+  // Drop ready and hold for a number of cycles and check the return to code 16
+  // After done, the restart waits for the hold filter.
   task automatic drop_ready(input int cycles, input int phase);
+    int settle;
+    settle = held ? HOLD_FILTER + 2 : SYNC_EDGES;
     ready = 1'b0;
-    wait_edges(SYNC_EDGES, 100);
+    hold = 1'b0;
+    wait_edges(settle, 100);
     checks++;
     if (outputs !== IDLE_OUTPUTS)
       fail($sformatf("outputs %b after ready fell, expected %b", outputs, IDLE_OUTPUTS));
-    wait_edges(cycles - SYNC_EDGES, phase);
+    wait_edges(cycles > settle ? cycles - settle : 0, phase);
+  endtask
+
+  // Drop the raw ready for one cycle before done and check a fresh search
+  task automatic pulse_ready(input int level, input int edges);
+    int expected;
+    offset = level;
+    expected = clamp_code(level);
+    ready = 1'b1;
+    hold = 1'b1;
+    wait_edges(edges, 300);
+    pulsed = 1'b1;
+    ready = 1'b0;
+    wait_edges(1, 300);
+    ready = 1'b1;
+    wait_edges(SYNC_EDGES, 100);
+    pulsed = 1'b0;
+    done_edge = -1;
+    strobes = 0;
+    wait_edges(DONE_EDGE + 8 - SYNC_EDGES, 200);
+    runs++;
+    checks++;
+    if (done_edge != DONE_EDGE)
+      fail($sformatf("ready low for one cycle at edge %0d: done rose after %0d cycles", edges, done_edge));
+    checks++;
+    if (trim !== expected[4:0] || done !== 1'b1 || strobes != 5)
+      fail($sformatf("ready low for one cycle at edge %0d: code %0d, done %b, %0d strobes", edges, trim, done, strobes));
+    $display("ready low for one cycle at edge %0d: restarted, code %0d (expected %0d), done after %0d cycles",
+             edges, trim, expected, done_edge);
+    held_outputs = outputs;
+    held = 1'b1;
+  endtask
+
+  // Drop ready and hold after done for fewer cycles than the filter
+  task automatic droop(input int cycles, input bit with_hold);
+    logic [8:0] previous;
+    previous = outputs;
+    ready = 1'b0;
+    if (with_hold) hold = 1'b0;
+    wait_edges(cycles, 300);
+    ready = 1'b1;
+    hold = 1'b1;
+    wait_edges(SYNC_EDGES + 2, 200);
+    checks++;
+    if (outputs !== previous || !held)
+      fail($sformatf("droop of %0d cycles after done: outputs %b, expected %b", cycles, outputs, previous));
+    $display("droop of %0d cycles after done (%0s): code %0d, done %b", cycles,
+             with_hold ? "ready and hold low" : "ready low", trim, done);
   endtask
 
   // Pulse rst_n low and check the asynchronous return to code 16
   task automatic pulse_reset(input int cycles, input int phase);
+    held = 1'b0;
     rst_n = 1'b0;
     #2;
     checks++;
@@ -225,6 +303,7 @@ module pawgap_cal_tb;
   task automatic cut_with_ready(input int level, input int edges);
     offset = level;
     ready = 1'b1;
+    hold = 1'b1;
     wait_edges(edges, 300);
     $display("cut: offset %0d, ready falls after %0d cycles with code %0d", level, edges, trim);
     drop_ready(20, 400);
@@ -240,6 +319,7 @@ module pawgap_cal_tb;
     wait_edges(5, 100);
     check_known("with rst_n low and the clock running");
     ready = 1'b0;
+    hold = 1'b0;
     wait_edges(2, 300);
     rst_n = 1'b1;
     wait_edges(6, 250);
@@ -251,6 +331,7 @@ module pawgap_cal_tb;
       if (i % 2 == 0) begin
         pulse_reset(4, phases[i % 4]);
         ready = 1'b0;
+        hold = 1'b0;
         wait_edges(3, phases[(i + 1) % 4]);
       end else begin
         drop_ready(12, phases[i % 4]);
@@ -266,15 +347,32 @@ module pawgap_cal_tb;
     cut_with_ready(7, 38);
     run_search(25, 450, 1'b1);
 
-    // Drop ready after done
-    drop_ready(15, 500);
-    $display("ready fell after done: code %0d, done %b", trim, done);
+    // Droop and brown-out after done
+    droop(15, 1'b0);
+    droop(HOLD_FILTER - 1, 1'b1);
+    drop_ready(HOLD_FILTER + 1, 500);
+    $display("ready and hold low for %0d cycles after done: code %0d, done %b", HOLD_FILTER + 1, trim, done);
     run_search(3, 700, 1'b1);
+
+    // Drop the raw ready for one cycle in every state before done
+    drop_ready(HOLD_FILTER + 4, 300);
+    pulse_ready(9, 1);
+    drop_ready(HOLD_FILTER + 4, 300);
+    pulse_ready(9, 8);
+    drop_ready(HOLD_FILTER + 4, 300);
+    pulse_ready(9, 17);
+    drop_ready(HOLD_FILTER + 4, 300);
+    pulse_ready(9, 22);
+    drop_ready(HOLD_FILTER + 4, 300);
+    pulse_ready(9, 33);
+    drop_ready(HOLD_FILTER + 4, 300);
+    pulse_ready(9, 45);
 
     // Pulse rst_n during the bit trials
     drop_ready(10, 200);
     offset = 19;
     ready = 1'b1;
+    hold = 1'b1;
     wait_edges(25, 300);
     pulse_reset(3, 600);
     $display("rst_n pulsed in the trials: code %0d, done %b", trim, done);
@@ -282,7 +380,7 @@ module pawgap_cal_tb;
 
     // Check that the bench did its work
     checks++;
-    if (runs != 13) fail($sformatf("%0d complete searches, expected 13", runs));
+    if (runs != 19) fail($sformatf("%0d complete searches, expected 19", runs));
     if (checks < 2000) fail($sformatf("only %0d checks ran", checks));
     $display("checks = %0d", checks);
     $display("strobes while ready was low = %0d", quiet_strobes);
@@ -293,8 +391,8 @@ module pawgap_cal_tb;
 
   // Stop a bench that hangs
   initial begin
-    #(2000 * PERIOD);
-    $display("bench did not finish in 2000 cycles");
+    #(4000 * PERIOD);
+    $display("bench did not finish in 4000 cycles");
     $fatal(1);
   end
 

@@ -40,7 +40,7 @@ proc figures::load {path wanted} {
 }
 
 proc figures::startup {path dvdd} {
-    set wanted {time v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd)}
+    set wanted {time v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) i(vdvdd)}
     set target 1.000
     set band 0.005
     set vref_window 10e-6
@@ -71,15 +71,19 @@ proc figures::startup {path dvdd} {
     set vref_mean [measure::window_mean $time $vref [expr {$end - $vref_window}] $end]
     set error_pct [expr {abs($vref_mean - $target) / $target * 100.0}]
     set settle [measure::settling_time $time $vref 0.0 $band]
+    set peak [measure::peak $time $vref 0.0]
 
     # Average the supply current
     progress "averaging the supply current"
     set idd [measure::window_mean $time [dict get $vectors i(vvdd)] [expr {$end - $idd_window}] $end]
+    set idd_logic [measure::window_mean $time [dict get $vectors i(vdvdd)] [expr {$end - $idd_window}] $end]
 
     report vref_err_pct [format %.6g $error_pct]
     report cal_cycles $cycles
     report settle_us [format %.6g [expr {$settle * 1e6}]]
     report idd_ua [format %.6g [expr {-$idd * 1e6}]]
+    report idd_total_ua [format %.6g [expr {-($idd + $idd_logic) * 1e6}]]
+    report vref_peak_v [format %.6g $peak]
     report trim_code $code
 }
 

@@ -36,14 +36,19 @@ case "startup figures of the synthetic transient" {
     # entered where 1.002 exp(-t / 3 us) = 0.004015, at 3 ln(249.564) us
     # = 16.5591 us.
     # The supply current ramps from -10 to -14 uA over the last 20 us, so idd
-    # is 12 uA (13 uA over the last 10 us).
+    # is 12 uA (13 uA over the last 10 us), and with the 0.5 uA of dvdd 12.5 uA.
+    # The overshoot would peak at 3 us at 1.002 (1 - exp(-1)) + 0.5 = 1.133384 V on
+    # the rising base alone, but the sample at 3.1 us is higher: 0.645470 + 0.493844
+    # = 1.139314 V.
     lassign [run_figures startup [file join $cases startup.raw] -dvdd 1.2] status figures errors
     check_equal $status 0 "exit status ($errors)"
-    check_equal [dict keys $figures] {vref_err_pct cal_cycles settle_us idd_ua trim_code} "figure names"
+    check_equal [dict keys $figures] {vref_err_pct cal_cycles settle_us idd_ua idd_total_ua vref_peak_v trim_code} "figure names"
     check_near [dict get $figures vref_err_pct] 0.275 1e-6 "vref_err_pct"
     check_equal [dict get $figures cal_cycles] 18 "cal_cycles"
     check_near [dict get $figures settle_us] 16.5591 0.002 "settle_us"
     check_near [dict get $figures idd_ua] 12.0 1e-6 "idd_ua"
+    check_near [dict get $figures idd_total_ua] 12.5 1e-6 "idd_total_ua"
+    check_near [dict get $figures vref_peak_v] 1.139314 1e-5 "vref_peak_v"
     check_equal [dict get $figures trim_code] 13 "trim_code"
     check [string match "*figures: reading*" $errors] "progress on stderr"
 }

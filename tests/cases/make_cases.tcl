@@ -124,8 +124,9 @@ spit [file join $here empty.raw] ""
 # Make the startup transient at dvdd = 1.2 V, 0.1 us steps to 100 us
 # Clock rises between samples 10k+4 and 10k+5, done crosses 0.6 V at
 # sample 183 (18.3 us), the bits read 22, then 13 from 15 us, then 5 from
-# 50 us, and done falls at 60.3 us.
-set columns [lrepeat 10 {}]
+# 50 us, and done falls at 60.3 us. Vref carries a half-sine overshoot of
+# 0.5 V from 2 us to 4 us, and dvdd draws 0.5 uA from 60 us on.
+set columns [lrepeat 11 {}]
 set tau 3e-6
 for {set i 0} {$i <= 1000} {incr i} {
     set t [expr {$i * 1e-7}]
@@ -146,6 +147,9 @@ for {set i 0} {$i <= 1000} {incr i} {
     if {$i >= 800} {
         set vref [expr {$vref + 0.001 * ($t - 80e-6) / 20e-6}]
     }
+    if {$i >= 20 && $i <= 40} {
+        set vref [expr {$vref + 0.5 * sin(3.14159265358979 * ($t - 2e-6) / 2e-6)}]
+    }
     if {$i < 100} {
         set current [expr {-10e-6 * $t / 10e-6}]
     } elseif {$i < 800} {
@@ -157,14 +161,14 @@ for {set i 0} {$i <= 1000} {incr i} {
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         lappend row [expr {($code >> $bit) & 1 ? 1.2 : 0.0}]
     }
-    lappend row $current
-    for {set column 0} {$column < 10} {incr column} {
+    lappend row $current [expr {$i < 600 ? 0.0 : -0.5e-6}]
+    for {set column 0} {$column < 11} {incr column} {
         lset columns $column end+1 [lindex $row $column]
     }
 }
 write_raw [file join $here startup.raw] binary "Transient Analysis" real \
-    {time v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd)} \
-    {time voltage voltage voltage voltage voltage voltage voltage voltage current} $columns
+    {time v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) i(vdvdd)} \
+    {time voltage voltage voltage voltage voltage voltage voltage voltage current current} $columns
 
 # Make the drift sweep: v(vref) = 1 - 1e-5 (T - 30)^2 from -40 C to 105 C
 set temperature {}
