@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/pawgap.toml
 CORNER ?= tt
@@ -12,7 +13,7 @@ CELLS := mirror npn res trim start ready lvshift preamp latch
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/pawgap_$(cell).spice)
 GENERATED := xschem/pawgap_trim.sch xschem/pawgap_start.sch xschem/pawgap_ready.sch
 COSIM := build/rtl/pawgap_cal_cosim.vvp
-DRAWN := npn
+DRAWN := npn mirror res
 GDS := $(foreach cell,$(DRAWN),build/gds/pawgap_$(cell).gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -20,7 +21,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist schematics layout pex sch cal corners mc npn-term test-tcl logic test clean
+.PHONY: all netlist schematics layout pictures pex sch cal corners mc npn-term test-tcl logic test clean
 
 all: netlist
 
@@ -45,6 +46,16 @@ layout: $(GDS)
 build/gds/pawgap_npn.gds: layout/pawgap_npn.tcl
 	@mkdir -p build/gds
 	PDK_ROOT=$(PDK_ROOT) $(MAGIC) $<
+
+# Magic leaves the rhigh markers out, so add them to the GDS
+build/gds/pawgap_%.gds: layout/pawgap_%.tcl layout/rhigh_markers.py
+	@mkdir -p build/gds
+	PDK_ROOT=$(PDK_ROOT) $(MAGIC) $<
+	$(PYTHON_EXE) layout/rhigh_markers.py $@ || { rm -f $@; exit 1; }
+
+# Render the drawn blocks for the documentation
+pictures: $(GDS)
+	$(PYTHON_EXE) layout/render.py $(foreach cell,$(DRAWN),pawgap_$(cell))
 
 # Whole reference at typical
 sch: netlist

@@ -4,115 +4,190 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS mirror} -40 -120 0 0 0.4 0.4 {}
-T {980 um2 a unit: 500 um2 gave 0.25 % (one sigma) on M3/M1 in weak inversion} 40 -60 0 0 0.2 0.2 {}
-T {W/L 5 keeps VSG near 0.9 V at 2.7 uA} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=d1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pg}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=d2}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdd}
-T {output: two units of M1} 560 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3a l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=pg}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=d3}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=M3b l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pg}
-C {lab_pin.sym} 920 30 0 1 {name=l15 lab=d3}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vdd}
-T {PMOS cascodes} -40 120 0 0 0.4 0.4 {}
-T {W/L 40: VSG near threshold leaves VSD of M1 above VDSAT at ff_hot} 40 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M1c l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l17 lab=d1}
-C {lab_pin.sym} -20 200 0 0 {name=l18 lab=pc}
-C {lab_pin.sym} 20 230 0 1 {name=l19 lab=pg}
-C {lab_pin.sym} 20 200 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 200 0 0 {name=M2c l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l21 lab=d2}
-C {lab_pin.sym} 280 200 0 0 {name=l22 lab=pc}
-C {lab_pin.sym} 320 230 0 1 {name=l23 lab=nc}
-C {lab_pin.sym} 320 200 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=M3ca l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l25 lab=d3}
-C {lab_pin.sym} 580 200 0 0 {name=l26 lab=pc}
-C {lab_pin.sym} 620 230 0 1 {name=l27 lab=vref}
-C {lab_pin.sym} 620 200 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=M3cb l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 170 0 1 {name=l29 lab=d3}
-C {lab_pin.sym} 880 200 0 0 {name=l30 lab=pc}
-C {lab_pin.sym} 920 230 0 1 {name=l31 lab=vref}
-C {lab_pin.sym} 920 200 0 1 {name=l32 lab=vdd}
-T {cascode bias resistors} -40 320 0 0 0.4 0.4 {}
-T {Rb1 100k: 0.27 V at tt, 0.2 V at ss_cold for VSD of M1} 40 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=Rb1 w=1e-6 l=67.57e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 370 0 1 {name=l33 lab=pg}
-C {lab_pin.sym} 0 430 0 1 {name=l34 lab=pc}
-T {Rb2 100k: VDS of M5 and M6 above VDSAT at ff_hot, cascodes still clear at ss_cold} 340 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 400 0 0 {name=Rb2 w=1e-6 l=67.57e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 370 0 1 {name=l35 lab=nc}
-C {lab_pin.sym} 300 430 0 1 {name=l36 lab=ng}
-T {NMOS cascodes} -40 520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M5c l=2u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l37 lab=pc}
-C {lab_pin.sym} -20 600 0 0 {name=l38 lab=nc}
-C {lab_pin.sym} 20 630 0 1 {name=l39 lab=da}
-C {lab_pin.sym} 20 600 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 600 0 0 {name=M6c l=2u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=l41 lab=ng}
-C {lab_pin.sym} 280 600 0 0 {name=l42 lab=nc}
-C {lab_pin.sym} 320 630 0 1 {name=l43 lab=db}
-C {lab_pin.sym} 320 600 0 1 {name=l44 lab=vss}
-T {clamp pair} -40 720 0 0 0.4 0.4 {}
-T {1000 um2 each: offset 0.22 mV (one sigma)} 40 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=M5 l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l45 lab=da}
-C {lab_pin.sym} -20 800 0 0 {name=l46 lab=ng}
-C {lab_pin.sym} 20 830 0 1 {name=l47 lab=va}
-C {lab_pin.sym} 20 800 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 800 0 0 {name=M6 l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 770 0 1 {name=l49 lab=db}
-C {lab_pin.sym} 280 800 0 0 {name=l50 lab=ng}
-C {lab_pin.sym} 320 830 0 1 {name=l51 lab=vb}
-C {lab_pin.sym} 320 800 0 1 {name=l52 lab=vss}
-T {estimated wire loads} 560 520 0 0 0.4 0.4 {}
-C {capa.sym} 600 600 0 0 {name=Cpg m=1 value=20f}
-C {lab_pin.sym} 600 570 0 1 {name=l53 lab=pg}
-C {lab_pin.sym} 600 630 0 1 {name=l54 lab=vss}
-C {capa.sym} 800 600 0 0 {name=Cng m=1 value=20f}
-C {lab_pin.sym} 800 570 0 1 {name=l55 lab=ng}
-C {lab_pin.sym} 800 630 0 1 {name=l56 lab=vss}
-C {capa.sym} 1000 600 0 0 {name=Cpc m=1 value=10f}
-C {lab_pin.sym} 1000 570 0 1 {name=lwpca lab=pc}
-C {lab_pin.sym} 1000 630 0 1 {name=lwpcb lab=vss}
-C {capa.sym} 1200 600 0 0 {name=Cnc m=1 value=10f}
-C {lab_pin.sym} 1200 570 0 1 {name=lwnca lab=nc}
-C {lab_pin.sym} 1200 630 0 1 {name=lwncb lab=vss}
-C {capa.sym} 1400 600 0 0 {name=Cd1 m=1 value=10f}
-C {lab_pin.sym} 1400 570 0 1 {name=lwd1a lab=d1}
-C {lab_pin.sym} 1400 630 0 1 {name=lwd1b lab=vss}
-C {capa.sym} 1000 800 0 0 {name=Cd2 m=1 value=10f}
-C {lab_pin.sym} 1000 770 0 1 {name=lwd2a lab=d2}
-C {lab_pin.sym} 1000 830 0 1 {name=lwd2b lab=vss}
-C {capa.sym} 1200 800 0 0 {name=Cda m=1 value=10f}
-C {lab_pin.sym} 1200 770 0 1 {name=lwdaa lab=da}
-C {lab_pin.sym} 1200 830 0 1 {name=lwdab lab=vss}
-C {capa.sym} 1400 800 0 0 {name=Cdb m=1 value=10f}
-C {lab_pin.sym} 1400 770 0 1 {name=lwdba lab=db}
-C {lab_pin.sym} 1400 830 0 1 {name=lwdbb lab=vss}
-C {iopin.sym} 1700 -100 0 0 {name=p1 lab=va}
-C {iopin.sym} 1700 -80 0 0 {name=p2 lab=vb}
-C {iopin.sym} 1700 -60 0 0 {name=p3 lab=da}
-C {iopin.sym} 1700 -40 0 0 {name=p4 lab=db}
-C {iopin.sym} 1700 -20 0 0 {name=p5 lab=vref}
-C {iopin.sym} 1700 0 0 0 {name=p6 lab=pg}
-C {iopin.sym} 1700 20 0 0 {name=p7 lab=pc}
-C {iopin.sym} 1700 40 0 0 {name=p8 lab=vdd}
-C {iopin.sym} 1700 60 0 0 {name=p9 lab=vss}
+T {pawgap_mirror: cascode mirror and clamp pair} -60 -400 0 0 0.5 0.5 {}
+T {980 um2 units keep M3/M1 near 0.18 % one sigma in weak inversion.} 180 -160 0 0 0.2 0.2 {}
+T {W/L 5 holds VSG near 0.9 V at 2.7 uA.} 180 -135 0 0 0.2 0.2 {}
+T {W/L 40 puts VSG near threshold, so M1 to M3 stay above} 180 -15 0 0 0.2 0.2 {}
+T {VDSAT at ff_hot.} 180 5 0 0 0.2 0.2 {}
+T {About 96 kohm drops 0.27 V (0.2 V at ss_cold), the drain margin} 180 95 0 0 0.2 0.2 {}
+T {of M1, M2 and of M5, M6. More would cost headroom at ss_cold.} 180 115 0 0 0.2 0.2 {}
+T {W/L 40 leaves VDS of M5 and M6 above VDSAT.} 180 240 0 0 0.2 0.2 {}
+T {1000 um2 each holds the M5/M6 offset near 0.22 mV one sigma.} 180 390 0 0 0.2 0.2 {}
+T {output: three units of M1 and their cascodes} 1200 -300 0 0 0.3 0.3 {}
+T {dummies at both ends of the arrays} 2050 -300 0 0 0.3 0.3 {}
+N -60 -220 20 -220 {lab=vdd}
+N 20 -220 720 -220 {lab=vdd}
+N 720 -220 1220 -220 {lab=vdd}
+N 1220 -220 1470 -220 {lab=vdd}
+N 1470 -220 1720 -220 {lab=vdd}
+N 1720 -220 2000 -220 {lab=vdd}
+N 2000 -220 2070 -220 {lab=vdd}
+N 2070 -220 2200 -220 {lab=vdd}
+N 2200 -220 2270 -220 {lab=vdd}
+N -60 540 2000 540 {lab=vss}
+N 2000 540 2070 540 {lab=vss}
+N 2070 540 2200 540 {lab=vss}
+N 2200 540 2270 540 {lab=vss}
+N 20 -220 20 -150 {lab=vdd}
+N 20 -90 20 -30 {lab=d1}
+N 20 30 20 60 {lab=pg}
+N 20 60 20 90 {lab=pg}
+N 20 60 -60 60 {lab=pg}
+N 20 150 20 185 {lab=pc}
+N 20 185 20 220 {lab=pc}
+N 20 185 -60 185 {lab=pc}
+N 20 280 20 325 {lab=da}
+N 20 325 20 370 {lab=da}
+N 20 325 -60 325 {lab=da}
+N 20 430 20 480 {lab=va}
+N 720 -220 720 -150 {lab=vdd}
+N 720 -90 720 -30 {lab=d2}
+N 720 30 720 60 {lab=nc}
+N 720 60 720 90 {lab=nc}
+N 720 60 660 60 {lab=nc}
+N 720 150 720 185 {lab=ng}
+N 720 185 720 220 {lab=ng}
+N 720 185 660 185 {lab=ng}
+N 720 280 720 325 {lab=db}
+N 720 325 720 370 {lab=db}
+N 720 325 640 325 {lab=db}
+N 720 430 720 480 {lab=vb}
+N 1220 -220 1220 -150 {lab=vdd}
+N 1470 -220 1470 -150 {lab=vdd}
+N 1720 -220 1720 -150 {lab=vdd}
+N 1220 -90 1220 -60 {lab=d3}
+N 1220 -60 1220 -30 {lab=d3}
+N 1470 -90 1470 -60 {lab=d3}
+N 1470 -60 1470 -30 {lab=d3}
+N 1720 -90 1720 -60 {lab=d3}
+N 1720 -60 1720 -30 {lab=d3}
+N 1220 -60 1470 -60 {lab=d3}
+N 1470 -60 1720 -60 {lab=d3}
+N 1220 30 1220 80 {lab=vref}
+N 1470 30 1470 80 {lab=vref}
+N 1720 30 1720 80 {lab=vref}
+N 1220 80 1470 80 {lab=vref}
+N 1470 80 1720 80 {lab=vref}
+N 1720 80 1800 80 {lab=vref}
+C {iopin.sym} 20 480 1 0 {name=p1 lab=va}
+C {iopin.sym} 720 480 1 0 {name=p2 lab=vb}
+C {iopin.sym} -60 325 0 1 {name=p3 lab=da}
+C {iopin.sym} 640 325 0 1 {name=p4 lab=db}
+C {iopin.sym} 1800 80 0 0 {name=p5 lab=vref}
+C {iopin.sym} -60 60 0 1 {name=p6 lab=pg}
+C {iopin.sym} -60 185 0 1 {name=p7 lab=pc}
+C {iopin.sym} -60 -220 0 1 {name=p8 lab=vdd}
+C {iopin.sym} -60 540 0 1 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -120 0 0 {name=M1 l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -120 0 0 {name=l1 lab=pg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -120 0 0 {name=M2 l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -120 0 0 {name=l2 lab=pg}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -120 0 0 {name=M3a l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -120 0 0 {name=l3 lab=pg}
+C {lab_pin.sym} 1220 -120 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 -120 0 0 {name=M3b l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1430 -120 0 0 {name=l5 lab=pg}
+C {lab_pin.sym} 1470 -120 0 1 {name=l6 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -120 0 0 {name=M3c l=14u w=70u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 -120 0 0 {name=l7 lab=pg}
+C {lab_pin.sym} 1720 -120 0 1 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1c l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l9 lab=pc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=M2c l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 0 0 0 {name=l10 lab=pc}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=M3ca l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 0 0 0 {name=l11 lab=pc}
+C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1450 0 0 0 {name=M3cb l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1430 0 0 0 {name=l13 lab=pc}
+C {lab_pin.sym} 1470 0 0 1 {name=l14 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M3cc l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 0 0 0 {name=l15 lab=pc}
+C {lab_pin.sym} 1720 0 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 20 120 0 0 {name=Rb1 w=1e-6 l=67.57e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=96k}
+C {sg13g2_pr/rhigh.sym} 720 120 0 0 {name=Rb2 w=1e-6 l=67.57e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=96k}
+C {lab_pin.sym} 660 60 0 0 {name=l17 lab=nc}
+C {lab_pin.sym} 660 185 0 0 {name=l18 lab=ng}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M5c l=2u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 250 0 0 {name=l19 lab=nc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 250 0 0 {name=M6c l=2u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 250 0 0 {name=l20 lab=nc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 400 0 0 {name=M5 l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 400 0 0 {name=l21 lab=ng}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 400 0 0 {name=M6 l=10u w=100u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 400 0 0 {name=l22 lab=ng}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 -120 0 0 {name=MD1 l=14u w=35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2050 0 0 0 {name=MDC1 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2050 250 0 0 {name=NDC1 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2050 400 0 0 {name=ND1 l=10u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 -120 0 1 {name=ld1 lab=vdd}
+C {lab_pin.sym} 2070 0 0 1 {name=ld2 lab=vdd}
+C {lab_pin.sym} 2070 250 0 1 {name=ld3 lab=vss}
+C {lab_pin.sym} 2070 400 0 1 {name=ld4 lab=vss}
+N 2070 -220 2070 -150 {lab=vdd}
+N 2070 -90 2070 -60 {lab=vdd}
+N 2070 -60 2070 -30 {lab=vdd}
+N 2070 -60 2000 -60 {lab=vdd}
+N 2070 30 2070 50 {lab=vdd}
+N 2070 50 2000 50 {lab=vdd}
+N 2000 50 2000 0 {lab=vdd}
+N 2000 0 2000 -60 {lab=vdd}
+N 2000 -60 2000 -120 {lab=vdd}
+N 2000 -120 2000 -220 {lab=vdd}
+N 2000 0 2030 0 {lab=vdd}
+N 2000 -120 2030 -120 {lab=vdd}
+N 2070 540 2070 430 {lab=vss}
+N 2070 370 2070 325 {lab=vss}
+N 2070 325 2070 280 {lab=vss}
+N 2070 325 2000 325 {lab=vss}
+N 2070 220 2070 200 {lab=vss}
+N 2070 200 2000 200 {lab=vss}
+N 2000 200 2000 250 {lab=vss}
+N 2000 250 2000 325 {lab=vss}
+N 2000 325 2000 400 {lab=vss}
+N 2000 400 2000 540 {lab=vss}
+N 2000 250 2030 250 {lab=vss}
+N 2000 400 2030 400 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 -120 0 0 {name=MD2 l=14u w=35u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2250 0 0 0 {name=MDC2 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2250 250 0 0 {name=NDC2 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2250 400 0 0 {name=ND2 l=10u w=25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2270 -120 0 1 {name=ld5 lab=vdd}
+C {lab_pin.sym} 2270 0 0 1 {name=ld6 lab=vdd}
+C {lab_pin.sym} 2270 250 0 1 {name=ld7 lab=vss}
+C {lab_pin.sym} 2270 400 0 1 {name=ld8 lab=vss}
+N 2270 -220 2270 -150 {lab=vdd}
+N 2270 -90 2270 -60 {lab=vdd}
+N 2270 -60 2270 -30 {lab=vdd}
+N 2270 -60 2200 -60 {lab=vdd}
+N 2270 30 2270 50 {lab=vdd}
+N 2270 50 2200 50 {lab=vdd}
+N 2200 50 2200 0 {lab=vdd}
+N 2200 0 2200 -60 {lab=vdd}
+N 2200 -60 2200 -120 {lab=vdd}
+N 2200 -120 2200 -220 {lab=vdd}
+N 2200 0 2230 0 {lab=vdd}
+N 2200 -120 2230 -120 {lab=vdd}
+N 2270 540 2270 430 {lab=vss}
+N 2270 370 2270 325 {lab=vss}
+N 2270 325 2270 280 {lab=vss}
+N 2270 325 2200 325 {lab=vss}
+N 2270 220 2270 200 {lab=vss}
+N 2270 200 2200 200 {lab=vss}
+N 2200 200 2200 250 {lab=vss}
+N 2200 250 2200 325 {lab=vss}
+N 2200 325 2200 400 {lab=vss}
+N 2200 400 2200 540 {lab=vss}
+N 2200 250 2230 250 {lab=vss}
+N 2200 400 2230 400 {lab=vss}
+C {lab_pin.sym} 20 -120 0 1 {name=lbM1 lab=vdd}
+C {lab_pin.sym} 720 -120 0 1 {name=lbM2 lab=vdd}
+C {lab_pin.sym} 20 0 0 1 {name=lbM1c lab=vdd}
+C {lab_pin.sym} 720 0 0 1 {name=lbM2c lab=vdd}
+C {lab_pin.sym} 20 250 0 1 {name=lbM5c lab=vss}
+C {lab_pin.sym} 720 250 0 1 {name=lbM6c lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=lbM5 lab=vss}
+C {lab_pin.sym} 720 400 0 1 {name=lbM6 lab=vss}
+C {lab_wire.sym} 20 -60 0 0 {name=lw1 lab=d1}
+C {lab_wire.sym} 720 -60 0 0 {name=lw2 lab=d2}
+C {lab_wire.sym} 1345 -60 0 0 {name=lw3 lab=d3}

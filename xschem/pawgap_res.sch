@@ -4,45 +4,72 @@ K {}
 V {}
 S {}
 E {}
-T {R0: PTAT branch, rhigh with 1 % rsil} -40 -120 0 0 0.4 0.4 {}
-T {63.1k sets the PTAT weight: centres the drift of ss_cold and ff_hot} 40 -70 0 0 0.2 0.2 {}
-T {1090 um2: rhigh mismatch 5 %/sqrt(area) gives 0.15 % one sigma} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R0h w=4.9e-6 l=221.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=va}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=r0m}
-C {sg13g2_pr/rsil.sym} 0 200 0 0 {name=R0s w=1e-6 l=90.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 170 0 1 {name=l3 lab=r0m}
-C {lab_pin.sym} 0 230 0 1 {name=l4 lab=q1}
-T {R1: CTAT bypass, rhigh with 15 % rsil} 360 -120 0 0 0.4 0.4 {}
-T {the rsil share bends Vref against the VBE curvature} 440 -70 0 0 0.2 0.2 {}
-T {1070 um2 of rhigh: 0.15 % one sigma} 440 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=R1h w=2.25e-6 l=474.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=va}
-C {lab_pin.sym} 400 30 0 1 {name=l6 lab=r1m}
-C {sg13g2_pr/rsil.sym} 400 200 0 0 {name=R1s w=1e-6 l=7554e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 170 0 1 {name=l7 lab=r1m}
-C {lab_pin.sym} 400 230 0 1 {name=l8 lab=vss}
-T {Rout: same composition as R1} 760 -120 0 0 0.4 0.4 {}
-T {183.7k: Vref midway between ss_cold and ff_hot at 27 C} 840 -70 0 0 0.2 0.2 {}
-T {2500 um2 of rhigh: 0.1 % one sigma, Vref follows Rout one for one} 840 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=Routh w=4.7e-6 l=530.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=vref}
-C {lab_pin.sym} 800 30 0 1 {name=l10 lab=routm}
-C {sg13g2_pr/rsil.sym} 800 200 0 0 {name=Routs w=1e-6 l=3968e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 170 0 1 {name=l11 lab=routm}
-C {lab_pin.sym} 800 230 0 1 {name=l12 lab=vss}
-T {dummies} 1160 -120 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=Rdh[1:0] w=1e-6 l=41.47e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -30 0 1 {name=l13 lab=vss}
-C {lab_pin.sym} 1200 30 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/rsil.sym} 1200 200 0 0 {name=Rds[1:0] w=1e-6 l=89.2e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 170 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1200 230 0 1 {name=l16 lab=vss}
-T {estimated wire loads} -40 320 0 0 0.4 0.4 {}
-C {capa.sym} 0 400 0 0 {name=Cva m=1 value=50f}
-C {lab_pin.sym} 0 370 0 1 {name=l17 lab=va}
-C {lab_pin.sym} 0 430 0 1 {name=l18 lab=vss}
-C {iopin.sym} 1500 -100 0 0 {name=p1 lab=va}
-C {iopin.sym} 1500 -80 0 0 {name=p2 lab=q1}
-C {iopin.sym} 1500 -60 0 0 {name=p3 lab=vref}
-C {iopin.sym} 1500 -40 0 0 {name=p4 lab=vss}
+T {Resistors of the bandgap core} -120 -420 0 0 0.4 0.4 {}
+T {Each resistor is rhigh in series with rsil, whose temperature coefficients have opposite signs.
+The layout builds every rhigh part from 4.7 um by 50 um segments in one interleaved array,
+and every rsil part from 1 um by 100 um segments in a second one.} -120 -370 0 0 0.2 0.2 {}
+T {PTAT branch} -20 -300 0 0 0.3 0.3 {}
+T {CTAT bypass} 420 -300 0 0 0.3 0.3 {}
+T {output} 860 -300 0 0 0.3 0.3 {}
+T {dummies} 1380 -300 0 0 0.3 0.3 {}
+T {Sets the PTAT weight Rout/R0.
+Same width as R1h and Routh, so both
+weights are ratios of matched rhigh.
+912 um2: 0.17 % one sigma} 150 -190 0 0 0.2 0.2 {}
+T {About 1 % of R0 in rsil,
+the second curvature knob} 150 20 0 0 0.2 0.2 {}
+T {Sets the CTAT weight Rout/R1.
+4655 um2: 0.07 % one sigma} 590 -190 0 0 0.2 0.2 {}
+T {15 % of R1 in rsil bends
+Vref against the curvature
+of VBE} 590 20 0 0 0.2 0.2 {}
+T {Vref follows Rout one for one.
+1615 um2: 0.12 % one sigma} 1030 -190 0 0 0.2 0.2 {}
+T {15 % of Rout in rsil,
+the same share as R1} 1030 20 0 0 0.2 0.2 {}
+T {One 50 um segment at
+each end of the rhigh array} 1560 -190 0 0 0.2 0.2 {}
+T {Two 100 um segments at
+each end of the rsil array} 1560 20 0 0 0.2 0.2 {}
+N -120 -260 0 -260 {lab=va}
+N 0 -260 440 -260 {lab=va}
+N 0 -260 0 -180 {lab=va}
+N 440 -260 440 -180 {lab=va}
+N 0 -120 0 20 {lab=r0m}
+N 0 80 0 140 {lab=q1}
+N -120 140 0 140 {lab=q1}
+N 440 -120 440 20 {lab=r1m}
+N 440 80 440 200 {lab=vss}
+N 880 -260 1040 -260 {lab=vref}
+N 880 -260 880 -180 {lab=vref}
+N 880 -120 880 20 {lab=routm}
+N 880 80 880 200 {lab=vss}
+N 1400 -180 1400 -220 {lab=vss}
+N 1340 -220 1400 -220 {lab=vss}
+N 1340 -220 1340 -90 {lab=vss}
+N 1340 -90 1340 -10 {lab=vss}
+N 1340 -10 1340 200 {lab=vss}
+N 1400 -120 1400 -90 {lab=vss}
+N 1340 -90 1400 -90 {lab=vss}
+N 1400 -10 1400 20 {lab=vss}
+N 1340 -10 1400 -10 {lab=vss}
+N 1400 80 1400 200 {lab=vss}
+N -120 200 440 200 {lab=vss}
+N 440 200 880 200 {lab=vss}
+N 880 200 1340 200 {lab=vss}
+N 1340 200 1400 200 {lab=vss}
+C {sg13g2_pr/rhigh.sym} 0 -150 0 0 {name=R0h value=56.65k w=4.7e-6 l=194e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 50 0 0 {name=R0s value=638 w=1e-6 l=90.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 -150 0 0 {name=R1h value=289.1k w=4.7e-6 l=990.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 440 50 0 0 {name=R1s value=52.36k w=1e-6 l=7554e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 880 -150 0 0 {name=Routh value=100.3k w=4.7e-6 l=343.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 880 50 0 0 {name=Routs value=17.81k w=1e-6 l=2569e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 -150 0 0 {name=Rdh[1:0] value=14.59k w=4.7e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1400 50 0 0 {name=Rds[3:0] value=702 w=1e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 0 -50 0 0 {name=l1 lab=r0m}
+C {lab_wire.sym} 440 -50 0 0 {name=l2 lab=r1m}
+C {lab_wire.sym} 880 -50 0 0 {name=l3 lab=routm}
+C {iopin.sym} -120 -260 0 1 {name=p1 lab=va}
+C {iopin.sym} -120 140 0 1 {name=p2 lab=q1}
+C {iopin.sym} 1040 -260 0 0 {name=p3 lab=vref}
+C {iopin.sym} -120 200 0 1 {name=p4 lab=vss}
