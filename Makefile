@@ -57,6 +57,17 @@ build/gds/pawgap_%.gds: layout/pawgap_%.tcl layout/rhigh_markers.py
 pictures: $(GDS)
 	$(PYTHON_EXE) layout/render.py $(foreach cell,$(DRAWN),pawgap_$(cell))
 
+# Extract the drawn blocks and simulate the whole reference on them
+# The npn13G2 lines get selft=0 as in the schematic, because the model's
+# self-heating stalls the solver at zero current and when cold.
+pex: build/pex/pawgap_npn.spice
+	signoff sim $(CONFIG) startup --corner tt
+
+build/pex/pawgap_npn.spice: build/gds/pawgap_npn.gds build/netlist/pawgap_npn.spice
+	@mkdir -p build/pex
+	signoff extract signoff/pawgap_npn.toml pawgap_npn
+	sed -e '/ npn13g2 /s/$$/ selft=0/' build/extracted/pawgap_npn.spice > $@
+
 # Whole reference at typical
 sch: netlist
 	signoff sim $(CONFIG) startup --corner tt
@@ -95,7 +106,7 @@ test-tcl:
 logic:
 	bash tb/run_logic.sh
 
-test: netlist layout test-tcl
+test: netlist build/pex/pawgap_npn.spice test-tcl
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -2,7 +2,7 @@
 
 * sizes of the schematic, for the reference copy
 .param rhigh_w=4.7u rsil_w=1u
-.param r0h_l=194u r0s_l=90.8u
+.param r0h_l=194.75u r0s_l=90.8u
 .param r1h_l=990.5u r1s_l=7554u
 .param routh_l=343.6u routs_l=2569u
 

@@ -4,7 +4,7 @@
 set rhigh_width 4.7
 set rsil_width 1.0
 array set total {
-    r0h 194.0
+    r0h 194.75
     r1h 990.5
     routh 343.6
     r0s 90.8

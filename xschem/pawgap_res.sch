@@ -58,7 +58,7 @@ N -120 200 440 200 {lab=vss}
 N 440 200 880 200 {lab=vss}
 N 880 200 1340 200 {lab=vss}
 N 1340 200 1400 200 {lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 -150 0 0 {name=R0h value=56.65k w=4.7e-6 l=194e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -150 0 0 {name=R0h value=56.87k w=4.7e-6 l=194.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 0 50 0 0 {name=R0s value=638 w=1e-6 l=90.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 440 -150 0 0 {name=R1h value=289.1k w=4.7e-6 l=990.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 440 50 0 0 {name=R1s value=52.36k w=1e-6 l=7554e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
