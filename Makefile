@@ -21,7 +21,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist schematics layout pictures pex sch cal corners mc npn-term test-tcl logic test clean
+.PHONY: all netlist schematics layout rules test-rules pictures pex sch cal corners mc npn-term test-tcl logic test clean
 
 all: netlist
 
@@ -52,6 +52,13 @@ build/gds/pawgap_%.gds: layout/pawgap_%.tcl layout/rhigh_markers.py
 	@mkdir -p build/gds
 	PDK_ROOT=$(PDK_ROOT) $(MAGIC) $<
 	$(PYTHON_EXE) layout/rhigh_markers.py $@ || { rm -f $@; exit 1; }
+
+# Measure the latch-up and wide-metal rules on the drawn blocks
+rules: $(GDS)
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+test-rules:
+	$(PYTHON_EXE) tests/test_rules.py
 
 # Render the drawn blocks for the documentation
 pictures: $(GDS)
@@ -106,7 +113,7 @@ test-tcl:
 logic:
 	bash tb/run_logic.sh
 
-test: netlist build/pex/pawgap_npn.spice test-tcl
+test: netlist build/pex/pawgap_npn.spice test-tcl test-rules rules
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
