@@ -11,7 +11,7 @@ SEED ?= 7
 
 CELLS := mirror npn res trim start ready lvshift preamp latch
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/pawgap_$(cell).spice)
-GENERATED := xschem/pawgap_trim.sch xschem/pawgap_start.sch xschem/pawgap_ready.sch
+GENERATED := xschem/pawgap_trim.sch
 COSIM := build/rtl/pawgap_cal_cosim.vvp
 DRAWN := npn mirror res
 GDS := $(foreach cell,$(DRAWN),build/gds/pawgap_$(cell).gds)
@@ -27,7 +27,7 @@ all: netlist
 
 netlist: $(NETLISTS) $(COSIM)
 
-# Type out the regular cells
+# Type out the trim array
 schematics:
 	tclsh scripts/gen_schematics.tcl
 
