@@ -4,63 +4,89 @@ K {}
 V {}
 S {}
 E {}
-T {input inverter on dvdd, near minimum} -120 -260 0 0 0.3 0.3 {}
-T {pull-downs wide, because their gate sees only dvdd} 280 80 0 0 0.3 0.3 {}
-T {cross-coupled loads long and narrow, so the pull-downs win at 1.08 V} 280 -260 0 0 0.3 0.3 {}
-T {output inverters keep the switch loads off the pair} 680 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=p1 lab=dvdd}
-C {lab_pin.sym} -20 -200 0 0 {name=p2 lab=in}
-C {lab_pin.sym} 20 -170 0 1 {name=p3 lab=in_b}
-C {lab_pin.sym} 20 -200 0 1 {name=p4 lab=dvdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=p5 lab=in_b}
-C {lab_pin.sym} -20 0 0 0 {name=p6 lab=in}
-C {lab_pin.sym} 20 30 0 1 {name=p7 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MP1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 1 {name=p9 lab=vdd}
-C {lab_pin.sym} 380 -200 0 0 {name=p10 lab=q}
-C {lab_pin.sym} 420 -170 0 1 {name=p11 lab=q_b}
-C {lab_pin.sym} 420 -200 0 1 {name=p12 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MP2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 1 {name=p13 lab=vdd}
-C {lab_pin.sym} 580 -200 0 0 {name=p14 lab=q_b}
-C {lab_pin.sym} 620 -170 0 1 {name=p15 lab=q}
-C {lab_pin.sym} 620 -200 0 1 {name=p16 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=p17 lab=q_b}
-C {lab_pin.sym} 380 0 0 0 {name=p18 lab=in}
-C {lab_pin.sym} 420 30 0 1 {name=p19 lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=p20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=p21 lab=q}
-C {lab_pin.sym} 580 0 0 0 {name=p22 lab=in_b}
-C {lab_pin.sym} 620 30 0 1 {name=p23 lab=vss}
-C {lab_pin.sym} 620 0 0 1 {name=p24 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -200 0 0 {name=MP3 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 1 {name=p25 lab=vdd}
-C {lab_pin.sym} 780 -200 0 0 {name=p26 lab=q_b}
-C {lab_pin.sym} 820 -170 0 1 {name=p27 lab=out}
-C {lab_pin.sym} 820 -200 0 1 {name=p28 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=p29 lab=out}
-C {lab_pin.sym} 780 0 0 0 {name=p30 lab=q_b}
-C {lab_pin.sym} 820 30 0 1 {name=p31 lab=vss}
-C {lab_pin.sym} 820 0 0 1 {name=p32 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MP4 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 1 {name=p33 lab=vdd}
-C {lab_pin.sym} 980 -200 0 0 {name=p34 lab=q}
-C {lab_pin.sym} 1020 -170 0 1 {name=p35 lab=out_b}
-C {lab_pin.sym} 1020 -200 0 1 {name=p36 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=MN4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=p37 lab=out_b}
-C {lab_pin.sym} 980 0 0 0 {name=p38 lab=q}
-C {lab_pin.sym} 1020 30 0 1 {name=p39 lab=vss}
-C {lab_pin.sym} 1020 0 0 1 {name=p40 lab=vss}
-C {iopin.sym} 1300 -200 0 0 {name=p41 lab=in}
-C {iopin.sym} 1300 -180 0 0 {name=p42 lab=out}
-C {iopin.sym} 1300 -160 0 0 {name=p43 lab=out_b}
-C {iopin.sym} 1300 -140 0 0 {name=p44 lab=vdd}
-C {iopin.sym} 1300 -120 0 0 {name=p45 lab=dvdd}
-C {iopin.sym} 1300 -100 0 0 {name=p46 lab=vss}
+T {pawgap_lvshift: dvdd to vdd level shifter with true and inverted outputs} -200 -960 0 0 0.5 0.5 {}
+N -120 -700 250 -700 {lab=dvdd}
+C {lab_pin.sym} -120 -700 0 0 {name=l1 sig_type=std_logic lab=dvdd}
+N 330 -700 2000 -700 {lab=vdd}
+C {lab_pin.sym} 2000 -700 0 1 {name=l2 sig_type=std_logic lab=vdd}
+N -120 700 2000 700 {lab=vss}
+C {lab_pin.sym} -120 700 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -300 0 0 {name=l4 sig_type=std_logic lab=in}
+N 20 -300 110 -300 {lab=dvdd}
+C {lab_pin.sym} 110 -300 0 1 {name=l5 sig_type=std_logic lab=dvdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 150 0 0 {name=l6 sig_type=std_logic lab=in}
+N 20 150 110 150 {lab=vss}
+C {lab_pin.sym} 110 150 0 1 {name=l7 sig_type=std_logic lab=vss}
+N 20 -700 20 -330 {lab=dvdd}
+N 20 -270 20 -75 {lab=in_b}
+N 20 -75 20 120 {lab=in_b}
+C {lab_pin.sym} 20 -75 0 1 {name=l8 sig_type=std_logic lab=in_b}
+N 20 180 20 700 {lab=vss}
+T {input inverter on dvdd,} 60 -420 0 0 0.2 0.2 {}
+T {near minimum} 60 -395 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -560 0 0 {name=MP1 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 400 -560 0 0 {name=l9 sig_type=std_logic lab=q}
+N 440 -560 530 -560 {lab=vdd}
+C {lab_pin.sym} 530 -560 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 150 0 0 {name=MN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 150 0 0 {name=l11 sig_type=std_logic lab=in}
+N 440 150 530 150 {lab=vss}
+C {lab_pin.sym} 530 150 0 1 {name=l12 sig_type=std_logic lab=vss}
+N 440 -700 440 -590 {lab=vdd}
+N 440 -530 440 -205 {lab=q_b}
+N 440 -205 440 120 {lab=q_b}
+C {lab_pin.sym} 440 -205 0 1 {name=l13 sig_type=std_logic lab=q_b}
+N 440 180 440 700 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -560 0 0 {name=MP2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -560 0 0 {name=l14 sig_type=std_logic lab=q_b}
+N 840 -560 930 -560 {lab=vdd}
+C {lab_pin.sym} 930 -560 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 150 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 150 0 0 {name=l16 sig_type=std_logic lab=in_b}
+N 840 150 930 150 {lab=vss}
+C {lab_pin.sym} 930 150 0 1 {name=l17 sig_type=std_logic lab=vss}
+N 840 -700 840 -590 {lab=vdd}
+N 840 -530 840 -205 {lab=q}
+N 840 -205 840 120 {lab=q}
+C {lab_pin.sym} 840 -205 0 1 {name=l18 sig_type=std_logic lab=q}
+N 840 180 840 700 {lab=vss}
+T {cross-coupled loads long and narrow,} 400 -800 0 0 0.2 0.2 {}
+T {so the pull-downs win at 1.08 V} 400 -775 0 0 0.2 0.2 {}
+T {pull-downs wide, because} 400 280 0 0 0.2 0.2 {}
+T {their gate sees only dvdd} 400 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -300 0 0 {name=MP3 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1200 -300 0 0 {name=l19 sig_type=std_logic lab=q_b}
+N 1240 -300 1330 -300 {lab=vdd}
+C {lab_pin.sym} 1330 -300 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 150 0 0 {name=MN3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1200 150 0 0 {name=l21 sig_type=std_logic lab=q_b}
+N 1240 150 1330 150 {lab=vss}
+C {lab_pin.sym} 1330 150 0 1 {name=l22 sig_type=std_logic lab=vss}
+N 1240 -700 1240 -330 {lab=vdd}
+N 1240 -270 1240 -75 {lab=out}
+N 1240 -75 1240 120 {lab=out}
+C {lab_pin.sym} 1240 -75 0 1 {name=l23 sig_type=std_logic lab=out}
+N 1240 180 1240 700 {lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -300 0 0 {name=MP4 l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1540 -300 0 0 {name=l24 sig_type=std_logic lab=q}
+N 1580 -300 1670 -300 {lab=vdd}
+C {lab_pin.sym} 1670 -300 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 150 0 0 {name=MN4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1540 150 0 0 {name=l26 sig_type=std_logic lab=q}
+N 1580 150 1670 150 {lab=vss}
+C {lab_pin.sym} 1670 150 0 1 {name=l27 sig_type=std_logic lab=vss}
+N 1580 -700 1580 -330 {lab=vdd}
+N 1580 -270 1580 -75 {lab=out_b}
+N 1580 -75 1580 120 {lab=out_b}
+C {lab_pin.sym} 1580 -75 0 1 {name=l28 sig_type=std_logic lab=out_b}
+N 1580 180 1580 700 {lab=vss}
+T {output inverters keep the} 1200 -800 0 0 0.2 0.2 {}
+T {switch loads off the pair} 1200 -775 0 0 0.2 0.2 {}
+C {iopin.sym} -500 -560 0 0 {name=p29 lab=in}
+C {iopin.sym} -500 -520 0 0 {name=p30 lab=out}
+C {iopin.sym} -500 -480 0 0 {name=p31 lab=out_b}
+C {iopin.sym} -500 -440 0 0 {name=p32 lab=vdd}
+C {iopin.sym} -500 -400 0 0 {name=p33 lab=dvdd}
+C {iopin.sym} -500 -360 0 0 {name=p34 lab=vss}
