@@ -45,6 +45,7 @@ module pawgap_cal_tb;
 
   int offsets[10] = '{0, 31, 16, 15, 1, 30, 11, 21, -4, 40};
   int phases[4] = '{150, 350, 620, 880};
+  int pulse_edges[6] = '{1, 8, 17, 22, 33, 45};
 
   pawgap_cal dut (
     .clk    (clk),
@@ -355,18 +356,10 @@ module pawgap_cal_tb;
     run_search(3, 700, 1'b1);
 
     // Drop the raw ready for one cycle in every state before done
-    drop_ready(HOLD_FILTER + 4, 300);
-    pulse_ready(9, 1);
-    drop_ready(HOLD_FILTER + 4, 300);
-    pulse_ready(9, 8);
-    drop_ready(HOLD_FILTER + 4, 300);
-    pulse_ready(9, 17);
-    drop_ready(HOLD_FILTER + 4, 300);
-    pulse_ready(9, 22);
-    drop_ready(HOLD_FILTER + 4, 300);
-    pulse_ready(9, 33);
-    drop_ready(HOLD_FILTER + 4, 300);
-    pulse_ready(9, 45);
+    foreach (pulse_edges[i]) begin
+      drop_ready(HOLD_FILTER + 4, 300);
+      pulse_ready(9, pulse_edges[i]);
+    end
 
     // Pulse rst_n during the bit trials
     drop_ready(10, 200);
