@@ -21,24 +21,29 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - The kit draws a 10 % area error for each npn13G2 instance. With Q2 as one instance, VBE2
        moves 2.6 mV per sigma and Vref about 1.3 %, which the clamp trim cannot see.
      - high
-     - Q2 is 16 unit instances and Q1 is 128, so the npn term falls to about 0.35 % per sigma.
-     - ``make npn-term``: trim bench at tt with only the npn mismatch drawn, 20 seeds. Measured
-       0.33 % one sigma of Vref (schematic).
+     - Q2 is 32 unit instances and Q1 is 256, drawn in one common-centroid array with a dummy
+       ring, so the npn term falls to about 0.23 % per sigma.
+     - ``make npn-term``: trim bench with only the npn mismatch drawn, 20 seeds. Measured 0.33 %
+       one sigma with 16 and 128 units (schematic); not run again on the larger array.
      - done
    * - 2
      - The trim step is Iu/gm5, which follows temperature while the M5/M6 offset it cancels does
        not, so a part trimmed at 27 C drifts more than a nominal one.
      - high
-     - M5 and M6 are 1000 um2 each (0.22 mV one sigma), so the residual stays small.
-     - Drift after calibration on the 20 trim samples at tt and ff_hot, and a copy with 2 mV on M5.
-     - pending
+     - M5 and M6 are 1000 um2 each (0.22 mV one sigma), so the residual stays small. A resistor in
+       each clamp source, which makes the step flat, is not built.
+     - Bench ``offset_drift``: the drift bench with every M5 finger moved by 2 mV, row
+       drift_clamp_offset (2 ppm/C). Measured 10.5 ppm/C at tt (extracted).
+     - open, listed
    * - 3
      - Resistor and HBT corners crossed against each other add instead of cancelling, to 45 to
        100 ppm/C.
      - high
      - None in this release. Only a slope trim removes it.
-     - Drift and trim benches at the four res and hbt crossings, recorded with their figures.
-     - pending
+     - Drift bench at the crossings in ``signoff/pawgap_crossings.toml``: 95.8 and 99.8 ppm/C at
+       the res and hbt crossings, 65.0 and 67.5 ppm/C with the passives against the transistors
+       (extracted). See the note on the crossings.
+     - listed
    * - 4
      - The injector's off-state current is copied twice into Vref, about 0.5 mV per nA.
      - medium
@@ -52,23 +57,28 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - high
      - pawgap_ready holds ready low until the injector has released and vdd clears a VBE, VGS and
        VSG stack. The FSM waits for ready and restarts whenever it falls.
-     - ``slowramp`` bench with dvdd first and a 1 ms vdd ramp, and ``vdip`` with a dip to 2.0 V
-       after done (rows vdip_function and vdip_clamp). The FSM
-       bench checks that no strobe or code change happens while ready is low.
-     - FSM bench and ``vdip`` bench done, slow ramp open (see 13)
+     - ``slowramp`` bench with dvdd first and a 1 ms vdd ramp, ``dvddlate`` with the logic supply
+       100 us late, ``vdip`` with a dip to 0.5 V after done that must give a second done, and
+       ``droop`` with a 200 mV droop and a dip to 2.0 V in which nothing restarts. The FSM bench
+       checks that no strobe or code change happens while ready is low.
+     - FSM bench, ``vdip``, ``droop`` (code and done) and ``dvddlate`` done, slow ramp open (see 13)
    * - 6
      - Without NMOS cascodes on the clamp pair, line and PSRR rest on gm5 ro5 alone.
      - high
      - NMOS cascodes on M5 and M6, I Rb1 about 0.2 V, moderate inversion in M1.
-     - ``headroom`` bench: ``.op`` listing of VDS - VDSAT of every stacked device at 2.4 V, 3.3 V and
-       3.6 V at every corner, row core_headroom (50 mV). psrr and line at every corner.
-     - done
+     - ``headroom`` bench: VDS - VDSAT of every conducting device of the mirror, found by its nets
+       in the schematic or the extraction, at 2.4 V, 3.3 V and 3.6 V at every corner, row
+       core_headroom (50 mV). psrr and line at every corner. At the crossing of ss MOS with res
+       bcs the least margin is 48.0 mV (listed).
+     - done, one crossing listed
    * - 7
      - M3 against M1 reaches Vref one for one, and weak inversion makes the mismatch large.
      - high
      - M1 and M3 units of 500 um2 gave 0.251 % one sigma on I(M3)/(2 I(M1)), so the units are
-       now 980 um2 at the same W/L of 5 (0.179 %).
-     - 20-sample spread of I(M3)/(2 I(M1)), loop and coreup at every corner.
+       now 980 um2 at the same W/L of 5. The output is now three units, drawn in common centroid
+       with M1 and M2.
+     - 20-sample spread of I(M3)/(3 I(M1)) on the extracted mirror (0.149 %), loop and coreup at
+       every corner.
      - done
    * - 8
      - The first trimmed-Vref budget had no margin and read the median worst of 20 as a bound.
@@ -91,8 +101,9 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - medium
      - The rsil share was chosen from corner sweeps of the core (15 % in R1 and Rout, 1 % in R0),
        and R0 centres the slope between ss_cold and ff_hot.
-     - ``drift`` at every corner, one-resistor temperature sweep.
-     - drift done, resistor sweep pending
+     - ``drift`` at every corner, and the ``restc`` bench: one rsil and one rhigh over
+       temperature (+3103 and -2277 ppm/C at tt) and their thermal noise against 4kTR.
+     - done
    * - 11
      - The latch offset is divided only by the preamp gain.
      - medium
@@ -126,6 +137,126 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - The drift budget leaves out npn mismatch, about 12 ppm/C per sigma, which no clamp trim
        removes.
      - high
-     - Not fixed yet. The npn term of Vref at 27 C is 0.33 % one sigma, in line with the case.
-     - Drift after calibration on the mismatch samples, held to 40 ppm/C at every corner.
-     - pending
+     - The npn array is twice as large. The slope from mismatch is 13 to 21 ppm/C one sigma, on
+       top of the tilt that the resistor corners leave, so only a slope trim closes it.
+     - Trim bench, drift and slope of each of 20 samples after the search, row drift_mismatch
+       (40 ppm/C) at every corner: 41.1, 56.0 and 74.3 ppm/C on CI's draw (extracted).
+     - open, listed
+
+Findings from the review of the first landing and of the revised plan:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 15
+     - The trimmed Vref held on CI's draw only by luck, because the resistor corner alone moves
+       Vref by -1.5 % and +2.0 %.
+     - high
+     - Output mirror ratio three with Rout cut to two thirds, npn array doubled, rhigh of one
+       width in all three resistors, Vref centred between ss_cold and ff_hot. The resistor corner
+       now moves Vref by -1.37 % and +1.84 %.
+     - Decomposition table and three draws of 20 at every corner (notes). CI's draw: 1.26, 1.78
+       and 1.60 % (extracted). The 2.5-sigma point is 1.4 % at tt and 1.9 % at the corners, over
+       the 1.6 % aim.
+     - row met, aim missed
+   * - 16
+     - Drift after the search on mismatch samples reaches 73 ppm/C.
+     - high
+     - Larger npn array. The remaining slope needs a slope trim.
+     - Row drift_mismatch, 20 samples at every corner.
+     - open, listed
+   * - 17
+     - The res and hbt crossings reach 85 and 100 ppm/C, startup at ss, -40 C, 3.6 V stopped,
+       and at ff, 105 C, 2.4 V the clamp ended 0.49 mV off.
+     - high
+     - The ss, -40 C, 3.6 V start-up now runs (0.93 % and 0.011 mV). The ff, 105 C, 2.4 V case
+       still ends 0.49 mV off because the comparator decides 0.34 to 0.49 mV high there.
+     - ``signoff/pawgap_crossings.toml``: rows crossing_function, crossing_clamp and
+       crossing_loop_pf_gain, and the crossings note.
+     - one case mended, one listed
+   * - 18
+     - The dip to 2.0 V never dropped ready at tt and ff_hot, so its recalibration rows repeated
+       the first calibration.
+     - high
+     - ``vdip`` now dips to 0.5 V for 60 us and requires a second rising edge of done, and the dip
+       to 2.0 V moved to ``droop``, where nothing may restart.
+     - Rows vdip_restart, vdip_function, vdip_clamp, droop_done and droop_code at every corner.
+     - done
+   * - 19
+     - ready had no hysteresis, so a droop to 2.2 V after done restarted the search.
+     - high
+     - pawgap_ready has a second output, hold, which needs only core current and a released
+       kick, and the FSM restarts after done only when hold stays low for 32 cycles.
+     - Row droop_done and droop_code (done). Row droop_vref (0.1 %) reads 0.67 % at tt with 1 us
+       edges.
+     - code held, Vref row listed
+   * - 20
+     - The loop probe in vb read -42 to -47 dB against about -20 dB by hand, and the phase rule
+       would pass a gain of 0.9.
+     - high
+     - The probe is checked on a loop of known gain in the same run, va is cut as well, and the
+       self-biased loop gain is taken from the DC deflection at pg with the vb loop closed and
+       broken (0.12 to 0.19). A 20 nA step into va settles without overshoot.
+     - Rows loop_pf_gain (0.5), loop_probe_check (1 %), clamp_step_overshoot (20 %) at every
+       corner, crossing_loop_pf_gain at the crossings.
+     - done
+   * - 21
+     - Only the trim bench saw mismatch, the supply current left out dvdd, and the preamp
+       power-down kicked Vref by 0.4 % just before done.
+     - medium
+     - Whole-circuit calibration on three mismatch samples at every corner, supply current with
+       both supplies, and done waits 10 cycles after the preamp powers down.
+     - Rows clamp_after_cal_mismatch and supply_current_total.
+     - done
+   * - 22
+     - Every leaf schematic was a grid of devices joined by labels.
+     - medium
+     - Every leaf cell is drawn with rails, wires and a reason beside each device. Only the trim
+       array is typed out by the writer, which says so at its top.
+     - Reading each schematic in xschem, and the netlists, which are unchanged device for device.
+     - done
+   * - 23
+     - Hysteresis and a filter on ready would also hide a brown-out during the search.
+     - high
+     - The raw ready aborts and restarts the search before done, the filtered hold serves only
+       after done.
+     - FSM bench: a one-cycle low of ready in every state before done restarts, and after done a
+       low of 31 cycles keeps the code while 33 restart. ``brownout`` start-up with 1.0 V for 10
+       us in the trial of bit 4, rows brownout_clamp and brownout_function.
+     - done
+   * - 24
+     - A larger npn array alone cannot reach the drift row on mismatch samples.
+     - high
+     - The slope of every sample is fitted and reported as a sigma. The res corner tilt (-35 and
+       +32 ppm/C at ss_cold and ff_hot) and the mismatch slope (13 to 21 ppm/C) need a slope trim.
+     - Row slope_mismatch (reported) and the three-draw note.
+     - analysed, listed
+   * - 25
+     - The loop rows could not fail as the positive-feedback gain nears +1.
+     - medium
+     - The gain itself is a row with a limit of 0.5.
+     - Row loop_pf_gain at every corner and at the crossings.
+     - done
+   * - 26
+     - The Vref target closed only at its edge, without resistor mismatch or the mirror ratio in
+       the budget.
+     - medium
+     - Decomposition and three draws with mean, sigma and the 2.5-sigma point at every corner.
+     - Notes on the corner terms and on the three draws.
+     - done, aim missed
+   * - 27
+     - New measurement code had too few tests.
+     - medium
+     - Every new measurement has a known answer, both orders where it picks a worst, and garbled
+       input: slope, peak, the netlist lookup, the rule script (LU.b at 15 and 25 um, spacings at
+       0.20 and 0.30 um with width and run met and missed, missing and garbled GDS).
+     - ``make test-tcl`` and ``make test-rules``, counts printed in CI.
+     - done
+
