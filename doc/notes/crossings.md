@@ -4,12 +4,12 @@ The three corners of the specification pair the slow MOS with the cold end, the 
 
 | Crossing | drift | line | headroom | coreup Vref, injector | loop gain (DC) | comparator offset | start-up error, clamp |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.6 V, wcs | 36.4 ppm/C | 0.158 mV | 165.0 mV | 0.9907 V, 0.0 nA | 0.116 | -0.027 mV | 0.93 %, 0.011 mV |
-| ff, 105 C, 2.4 V, bcs | 36.7 ppm/C | 0.186 mV | 91.3 mV | 1.0105 V, 0.0006 nA | 0.189 | +0.180 mV | 1.37 %, 0.489 mV |
-| tt, res wcs, hbt bcs | 95.8 ppm/C | 0.156 mV | 138.2 mV | 0.9755 V, 0.0 nA | 0.142 | +0.005 mV | |
-| tt, res bcs, hbt wcs | 99.8 ppm/C | 0.125 mV | 135.9 mV | 1.0230 V, 0.0 nA | 0.142 | -0.030 mV | |
-| ss, -40 C, 2.4 V, res bcs | 65.0 ppm/C | 0.135 mV | 48.0 mV | 1.0097 V, 0.0 nA | 0.116 | -0.019 mV | |
-| ff, 105 C, 3.6 V, res wcs | 67.5 ppm/C | 0.237 mV | 98.2 mV | 0.9754 V, 0.0009 nA | 0.189 | +0.021 mV | |
+| ss, -40 C, 3.6 V, wcs | 36.4 ppm/C | 0.158 mV | 165.0 mV | 0.9907 V, 0.0 nA | 0.104 | -0.027 mV | 0.93 %, 0.011 mV |
+| ff, 105 C, 2.4 V, bcs | 36.7 ppm/C | 0.186 mV | 91.3 mV | 1.0105 V, 0.0006 nA | 0.169 | +0.180 mV | 1.37 %, 0.489 mV |
+| tt, res wcs, hbt bcs | 95.8 ppm/C | 0.156 mV | 138.2 mV | 0.9755 V, 0.0 nA | 0.149 | +0.005 mV | |
+| tt, res bcs, hbt wcs | 99.8 ppm/C | 0.125 mV | 135.9 mV | 1.0230 V, 0.0 nA | 0.141 | -0.030 mV | |
+| ss, -40 C, 2.4 V, res bcs | 65.0 ppm/C | 0.135 mV | 48.0 mV | 1.0097 V, 0.0 nA | 0.099 | -0.019 mV | |
+| ff, 105 C, 3.6 V, res wcs | 67.5 ppm/C | 0.237 mV | 98.2 mV | 0.9754 V, 0.0009 nA | 0.196 | +0.021 mV | |
 
 The drift column repeats at 3.3 V whatever the crossing's supply, because the drift bench is held at 3.3 V. The loop gain column gives the DC deflection figure of the loop bench.
 
@@ -19,4 +19,4 @@ Three cases miss a row of the core:
 - The headroom with ss MOS and res bcs at -40 C and 2.4 V, 48.0 mV against 50 mV. The lower sheet raises the branch current while the slow MOS need more gate voltage. The core still regulates there (line 0.135 mV). The case is listed.
 - The start-up at ff, 105 C, 2.4 V ends with the clamp 0.489 mV off (0.35 mV row). The search clears bit 4 at a true offset of +0.001 mV and bit 1 at +0.34 mV, so the comparator in the whole circuit decides 0.34 mV to 0.49 mV high there, against 0.18 mV on the comparator bench. The bias of the preamplifier comes from a resistor string on vdd, so at 2.4 V and 105 C its tail current and gain are lowest. The row crossing_clamp is kept and listed.
 
-The start-up at ss, -40 C, 3.6 V, which stopped with "timestep too small" in the first landing, now runs to the end with the clamp 0.011 mV off. It is kept as rows crossing_function and crossing_clamp.
+The start-up at ss, -40 C, 3.6 V, which stopped with "timestep too small" in the first landing, now runs to the end with the clamp 0.011 mV off. It is kept as rows crossing_function and crossing_clamp. Note that Vref peaks at 2.77 V during that start-up, before the core settles, which the reported row startup_peak shows at the three corners of the specification.
