@@ -186,14 +186,15 @@ Findings from the review of the first landing and of the revised plan:
        the first calibration.
      - high
      - ``vdip`` now dips to 0.5 V for 60 us and requires a second rising edge of done, and the dip
-       to 2.0 V moved to ``droop``, where nothing may restart.
+       to 2.0 V moved to ``droop``, where nothing may restart. At ff_hot hold still stayed high
+       at 0.5 V, so hold gained a supply threshold of its own (0.95 V there).
      - Rows vdip_restart, vdip_function, vdip_clamp, droop_done and droop_code at every corner.
      - done
    * - 19
      - ready had no hysteresis, so a droop to 2.2 V after done restarted the search.
      - high
-     - pawgap_ready has a second output, hold, which needs only core current and a released
-       kick, and the FSM restarts after done only when hold stays low for 32 cycles.
+     - pawgap_ready has a second output, hold, which needs core current, a released kick and
+       vdd above a lower threshold, and the FSM restarts after done only when hold stays low for 32 cycles.
      - Row droop_done and droop_code (done). Row droop_vref (0.1 %) reads 0.67 % at tt with 1 us
        edges.
      - code held, Vref row listed
