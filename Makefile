@@ -13,7 +13,7 @@ CELLS := mirror npn res trim start ready lvshift preamp latch
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/pawgap_$(cell).spice)
 GENERATED := xschem/pawgap_trim.sch
 COSIM := build/rtl/pawgap_cal_cosim.vvp
-DRAWN := npn mirror res
+DRAWN := npn mirror res trim
 GDS := $(foreach cell,$(DRAWN),build/gds/pawgap_$(cell).gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -113,11 +113,27 @@ test-tcl:
 logic:
 	bash tb/run_logic.sh
 
+# Sign off the drawn blocks one by one, then the whole reference and its crossings together.
+# The crossings write outside the tree, because the planted fault of the whole reference
+# copies the tree while it runs.
+BLOCKS := $(foreach cell,$(DRAWN),signoff/pawgap_$(cell).toml)
+CROSSINGS_OUT := $(or $(TMPDIR),/tmp)/pawgap-crossings-$(shell id -u)-$(notdir $(CURDIR))
+
 test: netlist build/pex/pawgap_npn.spice test-tcl test-rules rules
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	for config in $(BLOCKS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+	@mkdir -p build/logs
+	@echo "== signoff run signoff/pawgap.toml and signoff/pawgap_crossings.toml together"
+	@signoff run signoff/pawgap_crossings.toml --out $(CROSSINGS_OUT) > build/logs/pawgap_crossings.log 2>&1 & \
+	crossings=$$!; \
+	signoff run signoff/pawgap.toml > build/logs/pawgap.log 2>&1; whole=$$?; \
+	wait $$crossings; cross=$$?; \
+	echo "== signoff run signoff/pawgap.toml (exit $$whole)"; cat build/logs/pawgap.log; \
+	echo "== signoff run signoff/pawgap_crossings.toml (exit $$cross, report in $(CROSSINGS_OUT))"; \
+	cat build/logs/pawgap_crossings.log; \
+	test $$whole -eq 0 -a $$cross -eq 0
 
 clean:
 	rm -rf build
