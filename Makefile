@@ -21,7 +21,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist schematics layout rules test-rules pictures pex sch cal corners mc npn-term test-tcl logic test clean
+.PHONY: all netlist schematics layout rules test-rules pictures pex sch sch-corners cal corners mc npn-term test-tcl logic test clean
 
 all: netlist
 
@@ -75,9 +75,20 @@ build/pex/pawgap_npn.spice: build/gds/pawgap_npn.gds build/netlist/pawgap_npn.sp
 	signoff extract signoff/pawgap_npn.toml pawgap_npn
 	sed -e '/ npn13g2 /s/$$/ selft=0/' build/extracted/pawgap_npn.spice > $@
 
-# Whole reference at typical
+# Whole reference on the schematics at typical
 sch: netlist
-	signoff sim $(CONFIG) startup --corner tt
+	signoff sim $(CONFIG) startup --schematic --corner tt
+
+# Main benches on the schematics at the three corners, for the schematic column of the results
+SCH_BENCHES := startup drift trim psrr line coreup loop headroom
+sch-corners: netlist
+	@mkdir -p build/sch
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) $(SCH_BENCHES) --schematic --corner $$corner --out build/sch/$$corner -j 3 \
+	    > build/sch-$$corner.log 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat build/sch-tt.log build/sch-ss_cold.log build/sch-ff_hot.log; exit $$status
 
 # Calibration with the logic in the loop at one corner and temperature
 cal: netlist

@@ -1,0 +1,16 @@
+# Run time of the sign-off
+
+With the four core blocks extracted, one whole-circuit start-up with calibration took about 3.2 CPU minutes and one trim sample at DC about one CPU minute. The whole reference needs about 30 whole-circuit transients (start-up with three mismatch samples at each corner, the two M5 skews, slow ramp, dip, droop, brown-out and late logic supply) and 60 trim samples, and the crossings add six more start-ups. Run one configuration after another, this came to roughly 30 minutes on 8 cores, with the cores idle at the tail of each configuration.
+
+Two changes bring it down:
+
+- The whole reference and the crossings solve with KLU (`klu` in the options of their `[spice]` tables) in place of the Sparse 1.3 solver. Matrix factoring was only part of the time, but the whole run drops by about a third.
+- `make test` signs off the four drawn blocks one after another, and then runs the whole reference and the crossings at the same time. The crossings write their report outside the tree, because the planted fault of the whole reference copies the tree while it runs.
+
+The same runs with both solvers gave the same figures to every printed digit:
+
+| Run | Sparse 1.3 | KLU |
+|---|---|---|
+| dvddlate at ff_hot, first 90 us, one ngspice process | 54.4 s | 35.7 s |
+| `signoff sim signoff/pawgap.toml trim --corner tt` (20 samples) | 19.3 CPU min | 13.1 CPU min |
+| `signoff sim signoff/pawgap.toml startup --corner tt` (nominal and 3 samples) | 12.9 CPU min | 9.0 CPU min |
