@@ -1,6 +1,7 @@
 # pawgap_trim layout
 
 set root [pwd]
+source $root/layout/draw.tcl
 set gds_dir $root/build/gds
 set work_dir $root/build/layout/pawgap_trim
 file mkdir $gds_dir $work_dir
@@ -12,52 +13,10 @@ cellname create pawgap_trim
 load pawgap_trim
 select top cell
 
-proc rect {layer x1 y1 x2 y2} {
-    set left [expr {min($x1, $x2)}]
-    set right [expr {max($x1, $x2)}]
-    set bottom [expr {min($y1, $y2)}]
-    set top [expr {max($y1, $y2)}]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-# Place a generated device with its origin at (x, y)
-proc device {name cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-    identify $name
-}
-
-# Cut of a given via type, centred
-proc cut {layer x y {half 0.25}} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 # Vertical track on Metal3
 proc track {x y1 y2 {width 0.4}} {
     set half [expr {$width / 2.0}]
     rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Tie strip: diffusion, contacts and Metal1
-proc tie {diff cont x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    rect $cont [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    rect m1 $x1 $y1 $x2 $y2
-}
-
-proc ring {diff cont x1 y1 x2 y2 {width 0.6}} {
-    tie $diff $cont $x1 $y1 [expr {$x1 + $width}] $y2
-    tie $diff $cont [expr {$x2 - $width}] $y1 $x2 $y2
-    tie $diff $cont $x1 $y1 $x2 [expr {$y1 + $width}]
-    tie $diff $cont $x1 [expr {$y2 - $width}] $x2 $y2
-}
-
-# Metal1 tie ring to a Metal3 track through a Metal2 pad
-proc ring_drop {x y} {
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.95}] [expr {$x + 0.3}] [expr {$y + 0.35}]
-    cut via1 $x [expr {$y - 0.6}]
-    cut via2 $x $y
 }
 
 # Metal2 stub along a device strip, with a Via2 onto the track at x
@@ -254,11 +213,6 @@ ring psd psc $sub_left $sub_bottom $sub_right $sub_top
 
 # Ports on the top cell
 puts "pawgap_trim: ports"
-proc port_label {name layer x y index} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
-}
 set y_gate_label [expr {$y_pins + 0.2}]
 set pins {}
 foreach bit {4 3 2 1 0} {
