@@ -87,7 +87,7 @@ module pawgap_cal (
     else if (hold_low != HOLD_FILTER) hold_low <= hold_low + 6'd1;
   end
 
-  // Restart on the raw ready until done, then on a long low of hold
+  // Restart on a low of ready until done, then on a long low of hold
   assign restart = (state == HOLD) ? !hold_s && hold_low >= HOLD_FILTER - 6'd1 : !ready_s;
 
   // Step through the sequence
