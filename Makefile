@@ -21,7 +21,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist schematics layout rules test-rules pictures pex sch sch-corners cal corners mc npn-term test-tcl logic test clean
+.PHONY: all netlist schematics layout rules test-rules pictures pex sch sch-corners cal corners mc npn-term test-tcl logic flow datasheet test clean
 
 all: netlist
 
@@ -48,7 +48,7 @@ build/gds/pawgap_npn.gds: layout/pawgap_npn.tcl
 	PDK_ROOT=$(PDK_ROOT) $(MAGIC) $<
 
 # Magic leaves the rhigh markers out, so add them to the GDS
-build/gds/pawgap_%.gds: layout/pawgap_%.tcl layout/rhigh_markers.py
+build/gds/pawgap_%.gds: layout/pawgap_%.tcl layout/draw.tcl layout/rhigh_markers.py
 	@mkdir -p build/gds
 	PDK_ROOT=$(PDK_ROOT) $(MAGIC) $<
 	$(PYTHON_EXE) layout/rhigh_markers.py $@ || { rm -f $@; exit 1; }
@@ -118,11 +118,40 @@ mc: netlist
 npn-term:
 	PAWGAP_MISMATCH=hbt $(MAKE) mc MC_GROUPS=hbt
 
+# Verilog-A model of the reference, fitted at one corner
+# The fit runs inside the model bench, so that the sign-off and this target share one code path.
+.PHONY: model
+MODEL_RUN := build/model/run-$(CORNER)
+
+model: build/model/pawgap.osdi netlist
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_RUN)
+	cp $(MODEL_RUN)/spec/model/$(CORNER)/model.params build/model/$(CORNER).params
+
+build/model/pawgap.osdi: model/pawgap.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Datasheet from the sign-off tables of make test, or from runs of its own on a fresh tree
+DATASHEET_BENCHES := drift line psrr startup trim coreup comp
+datasheet:
+	@if [ -f build/signoff/pawgap/spec/values.csv ]; then \
+	  tclsh scripts/datasheet.tcl build/signoff/pawgap; \
+	else \
+	  echo "no sign-off tables in build/signoff/pawgap, running the benches of the datasheet"; \
+	  $(MAKE) netlist layout build/pex/pawgap_npn.spice && \
+	  signoff sim $(CONFIG) $(DATASHEET_BENCHES) --out build/datasheet/run && \
+	  tclsh scripts/datasheet.tcl build/datasheet/run; \
+	fi
+
 test-tcl:
 	tclsh tests/run.tcl
 
 logic:
 	bash tb/run_logic.sh
+
+# Route the FSM with OpenROAD-flow-scripts and time it at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 # Sign off the drawn blocks one by one, then the whole reference and its crossings together.
 # The crossings write outside the tree, because the planted fault of the whole reference
@@ -145,6 +174,7 @@ test: netlist build/pex/pawgap_npn.spice test-tcl test-rules rules
 	echo "== signoff run signoff/pawgap_crossings.toml (exit $$cross, report in $(CROSSINGS_OUT))"; \
 	cat build/logs/pawgap_crossings.log; \
 	test $$whole -eq 0 -a $$cross -eq 0
+	tclsh scripts/datasheet.tcl build/signoff/pawgap
 
 clean:
 	rm -rf build

@@ -23,6 +23,9 @@ foreach code 16 0 31
     alter vcode0 dc = $high
   end
   dc vvdd 3.6 2.4 -0.05
+  if $code = 16
+    write line.raw v(vref)
+  end
   meas dc vmax max v(vref)
   meas dc vmin min v(vref)
   let spread = (vmax - vmin) * 1e3

@@ -8,6 +8,7 @@ Vvdd vdd 0 dc {vdd} ac 1
 op
 print v(vref)
 ac dec 20 10 1meg
+write psrr.raw v(vref)
 let gain = vdb(vref)
 meas ac g1k find gain at=1e3
 meas ac g100k find gain at=1e5

@@ -50,30 +50,8 @@ module pawgap_cal (
 endmodule
 VERILOG
 
-# Compile the bench with the routed netlist and the cell models
+# Run the logic bench on the routed netlist and the cell models
 # Icarus cannot read the models' ifnone edge paths, so the specify blocks are left out
 # and the netlist runs with zero delay.
-echo "compiling tb/pawgap_cal_tb.sv with the routed netlist"
-if ! iverilog -g2012 -o "$work/pawgap_cal_tb.vvp" -s pawgap_cal_tb "$root/tb/pawgap_cal_tb.sv" \
-    "$work/pawgap_cal_wrapper.sv" "$work/pawgap_cal_routed.v" \
-    "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v" > "$work/compile.log" 2>&1; then
-  cat "$work/compile.log"
-  echo "error: the bench did not compile" >&2
-  exit 1
-fi
-
-# Run it
-echo "running pawgap_cal_tb on the routed netlist"
-if ! vvp -n "$work/pawgap_cal_tb.vvp" | tee "$work/pawgap_cal_tb.log"; then
-  echo "error: the simulation did not finish" >&2
-  exit 1
-fi
-
-# Fail on any failed check or unknown output
-failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$work/pawgap_cal_tb.log")
-unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/pawgap_cal_tb.log")
-if [ -z "$failures" ] || [ -z "$unknown" ]; then
-  echo "error: the bench printed no result" >&2
-  exit 1
-fi
-[ "$failures" -eq 0 ] && [ "$unknown" -eq 0 ]
+LOGIC_DIR=$work bash "$root/tb/run_logic.sh" "$work/pawgap_cal_wrapper.sv" "$work/pawgap_cal_routed.v" \
+  "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v"

@@ -4,13 +4,20 @@
 set -u -o pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=${SIGNOFF_DIR:-$root/build/logic}
+work=${LOGIC_DIR:-${SIGNOFF_DIR:-$root/build/logic}}
 mkdir -p "$work"
 
+# Take the design from the arguments, the RTL by default
+design=("$@")
+if [ ${#design[@]} -eq 0 ]; then
+  design=("$root/rtl/pawgap_cal.sv")
+fi
+
 # Compile the bench
-echo "compiling tb/pawgap_cal_tb.sv with rtl/pawgap_cal.sv"
+echo "compiling tb/pawgap_cal_tb.sv with ${design[*]}"
 if ! iverilog -g2012 -Wall -o "$work/pawgap_cal_tb.vvp" -s pawgap_cal_tb \
-    "$root/tb/pawgap_cal_tb.sv" "$root/rtl/pawgap_cal.sv"; then
+    "$root/tb/pawgap_cal_tb.sv" "${design[@]}" > "$work/compile.log" 2>&1; then
+  cat "$work/compile.log"
   echo "error: the bench did not compile" >&2
   exit 1
 fi

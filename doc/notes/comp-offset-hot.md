@@ -4,6 +4,6 @@ With the trim DAC extracted, the netlist order of the whole reference changed, a
 
 The code sequence of that sample shows the cause. The search went 16, 8, 12, back to 8, 10, 11 and ended on 10, where the nominal run ends on 15. Every trial from code 11 up was judged past the null, so the comparator in the loop decided about 0.7 mV high.
 
-The comparator bench at ff_hot with 20 mismatch samples (`signoff sim signoff/pawgap.toml comp --corner ff_hot`) gives a residual offset after auto-zero from -0.28 mV to +0.38 mV, with a sigma of 0.164 mV, against 0.097 mV at tt. A successive-approximation search ends up to one LSB below the comparator's threshold, and one LSB of the trim moves va - vb by about 0.3 mV. The clamp error after calibration is therefore bounded only by the residual offset plus one LSB, about 0.7 mV for a sample two sigma out at ff_hot.
+One LSB of the trim moves va - vb by about 0.13 mV, so the search should end within 0.13 mV below the comparator's threshold. The comparator bench at ff_hot with 20 mismatch samples (`signoff sim signoff/pawgap.toml comp --corner ff_hot`) gives a residual offset after auto-zero from -0.28 mV to +0.38 mV, with a sigma of 0.164 mV, against 0.097 mV at tt. Sample 2 of the whole circuit decided about 0.6 mV high, beyond the worst of those 20 samples. The nominal whole circuit already decides about 0.18 mV high at ff_hot and 0.34 mV to 0.49 mV high at ff, 105 C and 2.4 V (see the note on the crossings), while the comparator bench gives 0.18 mV there. In the whole circuit the comparator therefore carries an offset of its own on top of its mismatch, and it grows at 105 C. The comparator bench feeds va and vb through fixed 30 kohm sources, so it does not see the core's own response to the kickback and to the trial steps.
 
-The row stays listed. The residual offset has to shrink at 105 C, either by a preamplifier gain that divides the charge injection of the auto-zero switches further, or by smaller and matched switches with dummy halves. A search that ends on the code whose residual is nearest the null (one more comparison at the last code and its neighbour) would halve the quantization term but not the offset.
+The row stays listed. The next step is to find the systematic part: strobe the comparator in the whole circuit at a few fixed codes near the null and compare its threshold with the comparator bench, first with the core's nodes replaced by the bench's sources and then the other way round. Where the kickback into the core is the cause, a longer trial before the strobe or a buffer stage between the core and the preamplifier will remove it.
