@@ -132,7 +132,7 @@ build/model/pawgap.osdi: model/pawgap.va
 	openvaf $< -o $@
 
 # Datasheet from the sign-off tables of make test, or from runs of its own on a fresh tree
-DATASHEET_BENCHES := drift line psrr startup trim coreup comp
+DATASHEET_BENCHES := drift line psrr startup trim coreup comp noise
 datasheet:
 	@if [ -f build/signoff/pawgap/spec/values.csv ]; then \
 	  tclsh scripts/datasheet.tcl build/signoff/pawgap; \

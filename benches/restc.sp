@@ -10,6 +10,8 @@ XRhigh high 0 0 rhigh w=4.7e-6 l=50e-6 m=1 b=0
 Btemp celsius 0 V = temper
 
 .control
+* Switch to the Sparse solver, because ngspice runs no noise analysis with KLU
+option sparse
 * resistance and 4kTR at the run's temperature
 op
 let sil = v(sil) / 10u

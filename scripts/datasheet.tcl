@@ -219,6 +219,10 @@ set table {
     {core_startup "Core alone after a 1 ms ramp" V "0.95 to 1.05"}
     {startup_peak "Highest Vref during start-up" V ""}
     {comp_current_on "Comparator current, on" uA "at most 10"}
+    {noise_1k "Output noise density at 1 kHz" nV/rtHz ""}
+    {noise_lf "Output noise, 0.1 Hz to 10 Hz" "uV rms" ""}
+    {noise_wide "Output noise, 10 Hz to 100 kHz" "uV rms" ""}
+    {supply_step "Vref excursion for a 200 mV supply step, 1 us edges" mV ""}
 }
 set lines {}
 foreach entry $table {

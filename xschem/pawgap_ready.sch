@@ -81,6 +81,9 @@ N 800 -530 800 -205 {lab=z2}
 N 800 -205 800 120 {lab=z2}
 C {lab_pin.sym} 800 -205 0 1 {name=l24 sig_type=std_logic lab=z2}
 N 800 180 800 700 {lab=vss}
+C {capa.sym} 780 400 0 0 {name=Cz2 m=1 value=10f}
+C {lab_pin.sym} 780 370 0 1 {name=l138 sig_type=std_logic lab=z2}
+C {lab_pin.sym} 780 430 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -560 0 0 {name=Mcp l=40u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -560 0 0 {name=l25 sig_type=std_logic lab=pg}
 N 1160 -560 1250 -560 {lab=vdd}
@@ -116,38 +119,34 @@ N 1520 180 1520 700 {lab=vss}
 C {capa.sym} 1500 400 0 0 {name=Crun m=1 value=10f}
 C {lab_pin.sym} 1500 370 0 1 {name=l34 sig_type=std_logic lab=run}
 C {lab_pin.sym} 1500 430 0 1 {name=l35 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 0 {name=Mbl4 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 0 {name=Mbl19 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -560 0 0 {name=l36 sig_type=std_logic lab=vss}
 N 1960 -560 2050 -560 {lab=vdd}
 C {lab_pin.sym} 2050 -560 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -400 0 0 {name=Mbl3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -400 0 0 {name=Mbl[18:1] l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -400 0 0 {name=l38 sig_type=std_logic lab=vss}
 N 1960 -400 2050 -400 {lab=vdd}
 C {lab_pin.sym} 2050 -400 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -240 0 0 {name=Mbl2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -240 0 0 {name=Mbl0 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -240 0 0 {name=l40 sig_type=std_logic lab=vss}
 N 1960 -240 2050 -240 {lab=vdd}
 C {lab_pin.sym} 2050 -240 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -80 0 0 {name=Mbl1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -80 0 0 {name=l42 sig_type=std_logic lab=vss}
-N 1960 -80 2050 -80 {lab=vdd}
-C {lab_pin.sym} 2050 -80 0 1 {name=l43 sig_type=std_logic lab=vdd}
-T {leaker sets 50 nA to 120 nA} 2110 -610 0 0 0.2 0.2 {}
-T {of pull-down on run} 2110 -585 0 0 0.2 0.2 {}
+T {20 leakers of 20 um in series set} 2110 -610 0 0 0.2 0.2 {}
+T {50 nA to 120 nA of pull-down on run;} 2110 -585 0 0 0.2 0.2 {}
+T {short segments, as in pawgap_start} 2110 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1940 150 0 0 {name=Mbn l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1960 150 2050 150 {lab=vss}
 C {lab_pin.sym} 2050 150 0 1 {name=l44 sig_type=std_logic lab=vss}
 N 1960 -700 1960 -590 {lab=vdd}
-N 1960 -530 1960 -480 {lab=bl3}
-N 1960 -480 1960 -430 {lab=bl3}
-C {lab_pin.sym} 1960 -480 0 1 {name=l45 sig_type=std_logic lab=bl3}
-N 1960 -370 1960 -320 {lab=bl2}
-N 1960 -320 1960 -270 {lab=bl2}
-C {lab_pin.sym} 1960 -320 0 1 {name=l46 sig_type=std_logic lab=bl2}
-N 1960 -210 1960 -160 {lab=bl1}
-N 1960 -160 1960 -110 {lab=bl1}
-C {lab_pin.sym} 1960 -160 0 1 {name=l47 sig_type=std_logic lab=bl1}
-N 1960 -50 1960 35 {lab=bias}
+N 1960 -530 1960 -505 {lab=bl[19]}
+N 1960 -455 1960 -430 {lab=bl[19:2]}
+C {lab_pin.sym} 1960 -505 0 1 {name=l45 sig_type=std_logic lab=bl[19]}
+C {lab_pin.sym} 1960 -455 0 1 {name=l140 sig_type=std_logic lab=bl[19:2]}
+N 1960 -370 1960 -345 {lab=bl[18:1]}
+N 1960 -295 1960 -270 {lab=bl[1]}
+C {lab_pin.sym} 1960 -345 0 1 {name=l46 sig_type=std_logic lab=bl[18:1]}
+C {lab_pin.sym} 1960 -295 0 1 {name=l141 sig_type=std_logic lab=bl[1]}
+N 1960 -210 1960 35 {lab=bias}
 N 1960 35 1960 120 {lab=bias}
 C {lab_pin.sym} 1960 35 0 1 {name=l48 sig_type=std_logic lab=bias}
 N 1960 180 1960 700 {lab=vss}

@@ -30,24 +30,23 @@ C {capa.sym} -80 450 0 0 {name=Ccopy m=1 value=10f}
 C {lab_pin.sym} -80 420 0 1 {name=l7 sig_type=std_logic lab=copy}
 C {lab_pin.sym} -80 480 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {estimated wire loads} -200 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -560 0 0 {name=Ml4 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -560 0 0 {name=Ml19 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -560 0 0 {name=l9 sig_type=std_logic lab=vss}
 N 520 -560 610 -560 {lab=vdd}
 C {lab_pin.sym} 610 -560 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=Ml3 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=Ml[18:1] l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -400 0 0 {name=l11 sig_type=std_logic lab=vss}
 N 520 -400 610 -400 {lab=vdd}
 C {lab_pin.sym} 610 -400 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -240 0 0 {name=Ml2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -240 0 0 {name=Ml0 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -240 0 0 {name=l13 sig_type=std_logic lab=vss}
 N 520 -240 610 -240 {lab=vdd}
 C {lab_pin.sym} 610 -240 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -80 0 0 {name=Ml1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -80 0 0 {name=l15 sig_type=std_logic lab=vss}
-N 520 -80 610 -80 {lab=vdd}
-C {lab_pin.sym} 610 -80 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {four 100 um leakers pull} 670 -610 0 0 0.2 0.2 {}
-T {kick up with about 50 nA} 670 -585 0 0 0.2 0.2 {}
+T {20 leakers of 20 um in series} 670 -610 0 0 0.2 0.2 {}
+T {pull kick up with about 50 nA} 670 -585 0 0 0.2 0.2 {}
+T {short segments, because the quasi-static} 670 -545 0 0 0.2 0.2 {}
+T {model of a 100 um channel drives its} 670 -520 0 0 0.2 0.2 {}
+T {inner nodes to -9 V on a battery edge} 670 -495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 150 0 0 {name=Mk[3:0] l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 150 0 0 {name=l17 sig_type=std_logic lab=copy}
 N 520 150 610 150 {lab=vss}
@@ -55,16 +54,15 @@ C {lab_pin.sym} 610 150 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {four times the copy,} 670 100 0 0 0.2 0.2 {}
 T {so kick goes to full rail} 670 125 0 0 0.2 0.2 {}
 N 520 -700 520 -590 {lab=vdd}
-N 520 -530 520 -480 {lab=l3}
-N 520 -480 520 -430 {lab=l3}
-C {lab_pin.sym} 520 -480 0 1 {name=l19 sig_type=std_logic lab=l3}
-N 520 -370 520 -320 {lab=l2}
-N 520 -320 520 -270 {lab=l2}
-C {lab_pin.sym} 520 -320 0 1 {name=l20 sig_type=std_logic lab=l2}
-N 520 -210 520 -160 {lab=l1}
-N 520 -160 520 -110 {lab=l1}
-C {lab_pin.sym} 520 -160 0 1 {name=l21 sig_type=std_logic lab=l1}
-N 520 -50 520 35 {lab=kick}
+N 520 -530 520 -505 {lab=l[19]}
+N 520 -455 520 -430 {lab=l[19:2]}
+C {lab_pin.sym} 520 -505 0 1 {name=l19 sig_type=std_logic lab=l[19]}
+C {lab_pin.sym} 520 -455 0 1 {name=l28 sig_type=std_logic lab=l[19:2]}
+N 520 -370 520 -345 {lab=l[18:1]}
+N 520 -295 520 -270 {lab=l[1]}
+C {lab_pin.sym} 520 -345 0 1 {name=l20 sig_type=std_logic lab=l[18:1]}
+C {lab_pin.sym} 520 -295 0 1 {name=l29 sig_type=std_logic lab=l[1]}
+N 520 -210 520 35 {lab=kick}
 N 520 35 520 120 {lab=kick}
 C {lab_pin.sym} 520 35 0 1 {name=l22 sig_type=std_logic lab=kick}
 N 520 180 520 700 {lab=vss}

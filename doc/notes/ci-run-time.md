@@ -14,3 +14,5 @@ The same runs with both solvers gave the same figures to every printed digit:
 | dvddlate at ff_hot, first 90 us, one ngspice process | 54.4 s | 35.7 s |
 | `signoff sim signoff/pawgap.toml trim --corner tt` (20 samples) | 19.3 CPU min | 13.1 CPU min |
 | `signoff sim signoff/pawgap.toml startup --corner tt` (nominal and 3 samples) | 12.9 CPU min | 9.0 CPU min |
+
+ngspice runs no noise analysis with KLU, so the resistor bench (restc) switches back to the Sparse solver with `option sparse` at the start of its control block.
