@@ -21,7 +21,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist schematics layout rules test-rules pictures pex sch sch-corners cal corners mc npn-term test-tcl logic flow datasheet test clean
+.PHONY: all netlist schematics layout rules test-rules pictures pex sch sch-corners cal corners mc npn-term test-tcl logic flow gates datasheet test clean
 
 all: netlist
 
@@ -132,7 +132,7 @@ build/model/pawgap.osdi: model/pawgap.va
 	openvaf $< -o $@
 
 # Datasheet from the sign-off tables of make test, or from runs of its own on a fresh tree
-DATASHEET_BENCHES := drift line psrr startup trim coreup comp noise
+DATASHEET_BENCHES := drift line psrr startup trim coreup comp noise compnoise
 datasheet:
 	@if [ -f build/signoff/pawgap/spec/values.csv ]; then \
 	  tclsh scripts/datasheet.tcl build/signoff/pawgap; \
@@ -152,6 +152,10 @@ logic:
 # Route the FSM with OpenROAD-flow-scripts and time it at the slow and fast corners
 flow:
 	bash flow/run.sh
+
+# Whole-circuit start-up at typical with the routed FSM in place of the RTL
+gates: netlist
+	signoff sim $(CONFIG) gates --corner tt
 
 # Sign off the drawn blocks one by one, then the whole reference and its crossings together.
 # The crossings write outside the tree, because the planted fault of the whole reference

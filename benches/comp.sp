@@ -7,7 +7,7 @@ Vdvdd dvdd 0 {dvdd}
 Vload load_supply 0 {dvdd}
 
 * feed va and vb through the core's node impedance
-Bcommon common_source 0 V = 0.656 - 0.002 * (temper - 27)
+Bcommon common_source 0 V = 0.603 - 0.0016 * (temper - 27)
 Bva va_source 0 V = v(common_source) + v(difference)
 Rva va_source va 30k
 Rvb common_source vb 30k

@@ -8,13 +8,16 @@ work=$root/build/flow/pawgap_cal
 results=$work/results/ihp-sg13g2/pawgap_cal/base
 corners=(slow_1p08V_125C fast_1p32V_m40C)
 
-# Reuse a finished run only when every input has the same content
+# Run the flow unless a finished run has the same inputs
+bash "$root/flow/run.sh" --reuse >&2 || { echo "error: the flow failed" >&2; exit 1; }
+
+# Read the run under a shared lock, so that no new flow empties the folder meanwhile
+exec 9> "$root/build/flow/pawgap_cal.lock"
+flock -s 9 || { echo "error: no lock on build/flow/pawgap_cal.lock" >&2; exit 1; }
 stamp=$(bash "$root/flow/run.sh" --stamp) || { echo "error: the inputs could not be read" >&2; exit 1; }
-if [ -f "$work/inputs.sha256" ] && [ "$(cat "$work/inputs.sha256")" = "$stamp" ]; then
-  echo "inputs unchanged, reusing the run in $work" >&2
-else
-  echo "running the flow" >&2
-  bash "$root/flow/run.sh" >&2 || { echo "error: the flow failed" >&2; exit 1; }
+if [ ! -f "$work/inputs.sha256" ] || [ "$(cat "$work/inputs.sha256")" != "$stamp" ]; then
+  echo "error: the run in $work does not match the current inputs" >&2
+  exit 1
 fi
 
 # Keep the reports beside the bench's own log

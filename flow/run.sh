@@ -24,9 +24,27 @@ stamp() {
   ) | sha256sum | cut -d ' ' -f 1
 }
 
-if [ "${1:-}" = "--stamp" ]; then
-  stamp
-  exit 0
+case "${1:-}" in
+  --stamp) stamp; exit 0 ;;
+  --reuse | "") ;;
+  *) echo "usage: bash flow/run.sh [--stamp | --reuse]" >&2; exit 1 ;;
+esac
+
+# Hold the lock for the whole run, so that a second caller waits and then reuses this run
+mkdir -p "$root/build/flow"
+exec 9> "$root/build/flow/pawgap_cal.lock"
+if ! flock -n 9; then
+  echo "waiting for the flow that holds build/flow/pawgap_cal.lock"
+  flock 9 || { echo "error: no lock on build/flow/pawgap_cal.lock" >&2; exit 1; }
+fi
+
+# Reuse a finished run only when every input has the same content
+current=$(stamp) || { echo "error: the inputs could not be read" >&2; exit 1; }
+if [ "${1:-}" = "--reuse" ]; then
+  if [ -f "$work/inputs.sha256" ] && [ "$(cat "$work/inputs.sha256")" = "$current" ]; then
+    echo "inputs unchanged, reusing the run in $work"
+    exit 0
+  fi
 fi
 
 # Start from an empty folder, since the flow's make rules miss changes of the settings
@@ -73,6 +91,6 @@ for corner in "${corners[@]}"; do
   grep '^worst slack' "$work/timing/$corner/sta.log"
 done
 
-# Record the inputs of this finished run
-stamp > "$work/inputs.sha256"
+# Record the inputs that this run started from
+echo "$current" > "$work/inputs.sha256"
 echo "flow finished in $work"

@@ -223,6 +223,8 @@ set table {
     {noise_lf "Output noise, 0.1 Hz to 10 Hz" "uV rms" ""}
     {noise_wide "Output noise, 10 Hz to 100 kHz" "uV rms" ""}
     {supply_step "Vref excursion for a 200 mV supply step, 1 us edges" mV ""}
+    {comp_noise "Comparator input noise of one decision (estimate)" "uV rms" ""}
+    {comp_noise_lsb "Comparator noise over one trim LSB (estimate)" "" ""}
 }
 set lines {}
 foreach entry $table {

@@ -40,6 +40,27 @@ proc bench::source_text {root path} {
     return [join $lines \n]
 }
 
+# Replace a string that must occur exactly once
+proc bench::replace_once {text old new} {
+    set count [llength [regexp -all -inline -indices ***=$old $text]]
+    if {$count != 1} {
+        error "\"$old\" occurs $count times, once is needed"
+    }
+    return [string map [list $old $new] $text]
+}
+
+# Find the first line of an ngspice log that voids the run
+# A d_cosim build that does not load only gives messages, and ngspice then runs on
+# with idle outputs and exits with status 0, so those messages count as errors too.
+proc bench::ngspice_error {lines} {
+    foreach line $lines {
+        if {[regexp {Timestep too small|simulation\(s\) aborted|^Error|no such vector|Could not find|Unable to open input file|mismatched XSPICE/co-simulator} $line]} {
+            return $line
+        }
+    }
+    return ""
+}
+
 # Run a deck in batch mode and return its output lines
 proc bench::run {name folder deck} {
     set path [file join $folder $name.sp]
@@ -53,10 +74,9 @@ proc bench::run {name folder deck} {
     set channel [open $log]
     set lines [split [read $channel] \n]
     close $channel
-    foreach line $lines {
-        if {[regexp {Timestep too small|simulation\(s\) aborted|^Error|no such vector|Could not find} $line]} {
-            fail $name "ngspice: $line (see $log)"
-        }
+    set error [ngspice_error $lines]
+    if {$error ne ""} {
+        fail $name "ngspice: $error (see $log)"
     }
     return $lines
 }

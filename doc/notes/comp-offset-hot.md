@@ -7,3 +7,7 @@ The code sequence of that sample shows the cause. The search went 16, 8, 12, bac
 One LSB of the trim moves va - vb by about 0.13 mV, so the search should end within 0.13 mV below the comparator's threshold. The comparator bench at ff_hot with 20 mismatch samples (`signoff sim signoff/pawgap.toml comp --corner ff_hot`) gives a residual offset after auto-zero from -0.28 mV to +0.38 mV, with a sigma of 0.164 mV, against 0.097 mV at tt. Sample 2 of the whole circuit decided about 0.6 mV high, beyond the worst of those 20 samples. The nominal whole circuit already decides about 0.18 mV high at ff_hot and 0.34 mV to 0.49 mV high at ff, 105 C and 2.4 V (see the note on the crossings), while the comparator bench gives 0.18 mV there. In the whole circuit the comparator therefore carries an offset of its own on top of its mismatch, and it grows at 105 C. The comparator bench feeds va and vb through fixed 30 kohm sources, so it does not see the core's own response to the kickback and to the trial steps.
 
 The row stays listed. The next step is to find the systematic part: strobe the comparator in the whole circuit at a few fixed codes near the null and compare its threshold with the comparator bench, first with the core's nodes replaced by the bench's sources and then the other way round. Where the kickback into the core is the cause, a longer trial before the strobe or a buffer stage between the core and the preamplifier will remove it.
+
+## Common mode of the comparator bench
+
+The comparator bench fed the preamplifier a common mode of 0.656 V - 2 mV/C (T - 27 C), which is 50 mV to 80 mV above the clamp voltage of the core at code 16 (0.603 V at tt, 0.709 V at ss_cold and 0.478 V at ff_hot, measured by the compnoise bench). The bench now follows the core at 0.603 V - 1.6 mV/C (T - 27 C). On the same 20 samples at ff_hot (`signoff sim signoff/pawgap.toml comp --corner ff_hot`, schematic comparator) the residual offset moved only from -0.28 mV to +0.38 mV (sigma 0.164 mV) to -0.27 mV to +0.39 mV (sigma 0.169 mV), with +0.03 mV on the nominal devices. The common mode is therefore not the cause of the offset that the comparator shows in the whole circuit.

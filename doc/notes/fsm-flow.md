@@ -10,7 +10,7 @@ The calibration FSM (`pawgap_cal` in rtl/pawgap_cal.sv) is synthesised, placed a
 | Platform KLayout deck, full rule set (sg13g2_maximal), global density rules left out (see the note on the density rules of the FSM) | KLayout | drc.lyrdb, drc.log |
 | Static timing of the routed netlist with the flow's SPEF, one corner per session | OpenSTA (flow/sta.tcl) | timing/CORNER/{setup,hold,electrical}.rpt |
 
-The run starts from an empty folder every time, because the make rules of the flow only follow time stamps and miss a changed setting in config.mk. At the end it writes a SHA-256 fingerprint of its inputs (RTL, the flow files, both Liberty files and the tool versions) to inputs.sha256.
+The run starts from an empty folder every time, because the make rules of the flow only follow time stamps and miss a changed setting in config.mk. At the end it writes the SHA-256 fingerprint of its inputs (RTL, the flow files, both Liberty files and the tool versions), taken when the run started, to inputs.sha256. The whole run holds an exclusive lock on build/flow/pawgap_cal.lock, so a second caller waits for it. With `--reuse`, flow/run.sh returns at once when the fingerprint under the lock equals inputs.sha256.
 
 ## Settings
 
@@ -41,7 +41,7 @@ The routed netlist is timed at the two sg13g2_stdcell Liberty corners below, wit
 
 ## Flow bench
 
-The sign-off runs `bash flow/bench.sh` once, with no analog corner. The bench compares the fingerprint of the current inputs with inputs.sha256 and reuses the finished run only when they are equal. Otherwise it runs flow/run.sh. It then prints three figures:
+The sign-off runs `bash flow/bench.sh` once, with no analog corner. The bench calls `flow/run.sh --reuse`, so it reuses a finished run only when every input is unchanged, and waits when another bench is running the flow. It then reads the reports under a shared lock, after checking the fingerprint again, and prints three figures:
 
 | Figure | Source |
 |---|---|
@@ -72,6 +72,8 @@ Setup is far from binding, because the 200 ns port budgets leave about 800 ns fo
 
 ## Gate-level simulation
 
-You can run the logic bench on the routed netlist in place of the RTL with `bash flow/gates.sh` once the flow has finished. It compiles tb/pawgap_cal_tb.sv with 6_final.v and the Verilog models of sg13g2_stdcell, and writes under build/flow/gates. Icarus cannot read the edge paths with `ifnone` in the models' specify blocks, so the netlist runs with zero delay.
+You can run the logic bench on the routed netlist in place of the RTL with `bash flow/gates.sh` once the flow has finished. It compiles tb/pawgap_cal_tb.sv with 6_final.v and the Verilog models of sg13g2_stdcell, and writes under build/flow/gates. It refuses a netlist whose fingerprint does not match the current inputs. Icarus cannot read the edge paths with `ifnone` in the models' specify blocks, so the netlist runs with zero delay.
 
 With the 1 ps output filter described in the note on the zero-delay steps of the routed FSM, the routed netlist gave 4652 checks, 0 failures and 0 unknown outputs, the same as the RTL.
+
+The same wrapper puts the routed netlist into the whole-circuit start-up through d_cosim, as described in the note on the routed FSM in the whole-circuit start-up.
