@@ -120,7 +120,7 @@ npn-term:
 
 # Verilog-A model of the reference, fitted at one corner
 # The fit runs inside the model bench, so that the sign-off and this target share one code path.
-.PHONY: model
+.PHONY: model model-records
 MODEL_RUN := build/model/run-$(CORNER)
 
 model: build/model/pawgap.osdi netlist
@@ -130,6 +130,14 @@ model: build/model/pawgap.osdi netlist
 build/model/pawgap.osdi: model/pawgap.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Trimmed Vref and drift over 1,000 model samples at each corner, with the mismatch
+# of model/mismatch.txt; too long for CI, so its results are recorded in the notes
+RECORD_SAMPLES ?= 1000
+model-records:
+	for corner in tt ss_cold ff_hot; do $(MAKE) model CORNER=$$corner || exit 1; done
+	$(MAKE) build/model/pawgap.osdi
+	tclsh scripts/model_records.tcl -samples $(RECORD_SAMPLES)
 
 # Datasheet from the sign-off tables of make test, or from runs of its own on a fresh tree
 DATASHEET_BENCHES := drift line psrr startup trim coreup comp noise compnoise

@@ -10,7 +10,8 @@ module pawgap(vref, vdd, vss);
     // reference temperature of the fit, C
     parameter real tref = 27.0;
 
-    // npn: bandgap voltage, T ln T term, VBE of Q2 at i_r and tref, emission and its slope per K
+    // npn: bandgap voltage, T ln T term, VBE of Q2 at i_r and tref, emission and its slope per K,
+    // unit counts, and the area of each array against its units (1 unless mismatch is drawn)
     parameter real eg = 1.17 from (0.5:2.0);
     parameter real xti = 3.0;
     parameter real vbe_r = 0.65 from (0.2:1.2);
@@ -19,6 +20,8 @@ module pawgap(vref, vdd, vss);
     parameter real tnf = 0.0;
     parameter integer q1_units = 256 from [1:inf);
     parameter integer q2_units = 32 from [1:inf);
+    parameter real q1_area = 1.0 from (0:inf);
+    parameter real q2_area = 1.0 from (0:inf);
 
     // rhigh and rsil segments of R0, R1 and Rout at tref, ohm
     parameter real r0h = 57e3 from [0:inf);
@@ -32,8 +35,10 @@ module pawgap(vref, vdd, vss);
     parameter real tc1s = 3e-3;
     parameter real tc2s = 0.0;
 
-    // mirror ratio and trim DAC: unit share of M1, its temperature terms, and unit count
+    // mirror ratio and its mismatch at tref, which scales as 1/T in weak inversion;
+    // trim DAC: unit share of M1, its temperature terms, and unit count
     parameter real k = 3.0 from (0:inf);
+    parameter real k_mismatch = 0.0 from (-0.5:0.5);
     parameter real unit = 0.0025 from [0:0.1);
     parameter real tcu = 0.0;
     parameter real tcu2 = 0.0;
@@ -67,7 +72,7 @@ module pawgap(vref, vdd, vss);
         reference = tref + `P_CELSIUS0;
         delta = temperature - reference;
         vt = `P_K * temperature / `P_Q;
-        area = q1_units / (1.0 * q2_units);
+        area = q1_units * q1_area / (q2_units * q2_area);
 
         // resistors as rhigh plus rsil
         fh = 1.0 + tc1h * delta + tc2h * delta * delta;
@@ -88,7 +93,7 @@ module pawgap(vref, vdd, vss);
         for (pass = 0; pass < 40; pass = pass + 1) begin
             vbe = eg + (vbe_r - eg) * temperature / reference
                 - xti * vt * ln(temperature / reference)
-                + emission * vt * ln(i2 / i_r) + dvbe;
+                + emission * vt * ln(i2 / (i_r * q2_area)) + dvbe;
             i1 = (dvbe_q + offset) / r0;
             i2 = (vbe + offset) / r1 + i1;
             dvbe_q = 0.5 * dvbe_q + 0.5 * emission * vt * ln(area * i2 / i1);
@@ -97,7 +102,7 @@ module pawgap(vref, vdd, vss);
         // output current into Rout, with the supply term and the headroom edge
         supply = (1.0 + line * (V(vdd, vss) - vdd_r)) / (1.0 + limexp((vmin - V(vdd, vss)) / vwidth));
         i_m1 = i2 / (1.0 + trim_units * share);
-        iout = gain * k * i_m1 * supply;
+        iout = gain * k * (1.0 + k_mismatch * reference / temperature) * i_m1 * supply;
         I(vref, vss) <+ V(vref, vss) / rout - iout;
 
         // core branches from the supply

@@ -11,10 +11,10 @@ namespace eval model {
     variable defaults {
         tref 27
         eg 1.17 xti 3.0 vbe_r 0.65 i_r 3e-6 nf 1.0 tnf 0
-        q1_units 256 q2_units 32
+        q1_units 256 q2_units 32 q1_area 1.0 q2_area 1.0
         r0h 57e3 r0s 0.6e3 r1h 290e3 r1s 52e3 routh 100e3 routs 18e3
         tc1h -1.5e-3 tc2h 5e-6 tc1s 3e-3 tc2s 0
-        k 3 unit 0.0025 tcu 0 tcu2 0 trim_units 31
+        k 3 k_mismatch 0 unit 0.0025 tcu 0 tcu2 0 trim_units 31
         vos 0 vstep 0.04 pstep 0.3
         gain 1 dvbe 0
         line 0 vdd_r 3.3 vmin 1.8 vwidth 0.01
@@ -68,7 +68,7 @@ proc model::core {parameters celsius vdd code {load 10e6}} {
     set r0 [resistor $parameters r0h r0s $celsius]
     set r1 [resistor $parameters r1h r1s $celsius]
     set rout [resistor $parameters routh routs $celsius]
-    set area [expr {double($q1_units) / $q2_units}]
+    set area [expr {double($q1_units) * $q1_area / ($q2_units * $q2_area)}]
     set offset [clamp $parameters $celsius $code]
     set emission [expr {$nf + $tnf * ($celsius - $tref)}]
 
@@ -78,7 +78,7 @@ proc model::core {parameters celsius vdd code {load 10e6}} {
     for {set pass 0} {$pass < 40} {incr pass} {
         set vbe [expr {$eg + ($vbe_r - $eg) * $temperature / $reference
             - $xti * $vt * log($temperature / $reference)
-            + $emission * $vt * log($i2 / $i_r) + $dvbe}]
+            + $emission * $vt * log($i2 / ($i_r * $q2_area)) + $dvbe}]
         set i1 [expr {($delta + $offset) / $r0}]
         set i2 [expr {($vbe + $offset) / $r1 + $i1}]
         set delta [expr {0.5 * $delta + 0.5 * $emission * $vt * log($area * $i2 / $i1)}]
@@ -87,7 +87,7 @@ proc model::core {parameters celsius vdd code {load 10e6}} {
     # Output current, supply term and headroom
     set supply [expr {(1.0 + $line * ($vdd - $vdd_r)) / (1.0 + exp(($vmin - $vdd) / $vwidth))}]
     set share [expr {$unit * (1.0 + $tcu * ($celsius - $tref) + $tcu2 * ($celsius - $tref) ** 2)}]
-    set iout [expr {$gain * $k / (1.0 + $trim_units * $share) * $i2 * $supply}]
+    set iout [expr {$gain * $k * (1.0 + $k_mismatch * $reference / $temperature) / (1.0 + $trim_units * $share) * $i2 * $supply}]
     set vref [expr {$iout * $rout * $load / ($rout + $load)}]
     return [dict create vref $vref vbe $vbe dvbe $delta i1 $i1 i2 $i2 iout $iout r0 $r0 r1 $r1 rout $rout clamp $offset]
 }

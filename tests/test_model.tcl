@@ -86,6 +86,28 @@ case "model Vref moves the right way with the trim code" {
     check_near [model::clamp $parameters 27 16] 0.0 1e-15 "no clamp offset at code 16"
 }
 
+case "mirror mismatch scales Vref as 1/T" {
+    # k_mismatch of 1 % raises Vref by exactly 1 % at 27 C and by
+    # 1 % * 300.15 / 378.15 = 0.79373 % at 105 C, because it moves only the output.
+    set nominal [model::parameters]
+    set drawn [model::parameters {k_mismatch 0.01}]
+    check_near [expr {[model::vref $drawn 27 3.3 16] / [model::vref $nominal 27 3.3 16]}] 1.01 1e-12 "at 27 C"
+    check_near [expr {[model::vref $drawn 105 3.3 16] / [model::vref $nominal 105 3.3 16]}] 1.0079373 1e-7 "at 105 C"
+    check_near [expr {[model::vref $drawn -40 3.3 16] / [model::vref $nominal -40 3.3 16]}] 1.0128737 1e-7 "at -40 C"
+}
+
+case "array areas act as unit counts and as the VBE current" {
+    # Doubling the Q1 area is 512 units, and a Q2 area of 1.2 is the same as
+    # a VBE reference current 1.2 times higher with Q1 also 1.2 times larger.
+    set twice [model::parameters {q1_area 2.0}]
+    set units [model::parameters {q1_units 512}]
+    check_near [model::vref $twice 60 3.3 16] [model::vref $units 60 3.3 16] 1e-12 "Q1 area"
+    set larger [model::parameters {q2_area 1.2}]
+    set current [model::parameters [list i_r 3.6e-6 q1_area [expr {1.0 / 1.2}]]]
+    check_near [model::vref $larger -20 3.3 16] [model::vref $current -20 3.3 16] 1e-12 "Q2 area"
+    check [expr {[model::vref $larger 27 3.3 16] < [model::vref [model::parameters] 27 3.3 16]}] "a larger Q2 lowers Vref"
+}
+
 case "largest difference found at the cold end" {
     set model {1.0000 1.0010 1.0020 1.0030}
     set core {1.0030 1.0015 1.0022 1.0031}

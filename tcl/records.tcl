@@ -1,0 +1,227 @@
+# Model records over mismatch samples
+
+source [file join [file dirname [info script]] model.tcl]
+
+namespace eval records {
+    variable kinds {relative absolute}
+
+    # Parameters that hold counts or settings rather than a drawn quantity
+    variable fixed {tref q1_units q2_units trim_units vdd_r vmin vwidth}
+}
+
+# Normal deviate by the Box-Muller method on Tcl's own generator
+proc records::normal {} {
+    set radius [expr {sqrt(-2.0 * log(rand()))}]
+    return [expr {$radius * cos(2.0 * acos(-1.0) * rand())}]
+}
+
+# Mismatch table: a header line naming the corner columns, then one row a
+# parameter with its kind, one sigma at each corner and the source of the figures
+proc records::read_mismatch {path corners} {
+    variable kinds
+    variable fixed
+    if {![file readable $path]} {
+        error "read_mismatch: $path: missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header {}
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {$header eq ""} {
+            if {[lrange $words 0 1] ne {parameter kind} || [lindex $words end] ne "source" || [llength $words] < 4} {
+                error "read_mismatch: $path: line $number is not a header \"parameter kind CORNER ... source\""
+            }
+            set header [lrange $words 2 end-1]
+            foreach corner $corners {
+                if {$corner ni $header} {
+                    error "read_mismatch: $path: no column for corner $corner (has [join $header {, }])"
+                }
+            }
+            continue
+        }
+
+        # Check one row
+        set width [llength $header]
+        if {[llength $words] < $width + 3} {
+            error "read_mismatch: $path: line $number has [llength $words] fields, at least [expr {$width + 3}] needed"
+        }
+        set name [lindex $words 0]
+        set kind [lindex $words 1]
+        if {$name ne "comparator" && (![dict exists $model::defaults $name] || $name in $fixed)} {
+            error "read_mismatch: $path: line $number: \"$name\" is not a drawn model parameter or comparator"
+        }
+        if {[lsearch -exact -index 0 $rows $name] >= 0} {
+            error "read_mismatch: $path: line $number: $name is given twice"
+        }
+        if {$kind ni $kinds} {
+            error "read_mismatch: $path: line $number: kind \"$kind\" is not one of [join $kinds {, }]"
+        }
+        if {$name eq "comparator" && $kind ne "absolute"} {
+            error "read_mismatch: $path: line $number: the comparator threshold is drawn as an absolute value in volts"
+        }
+        set sigmas [dict create]
+        foreach corner $header value [lrange $words 2 [expr {$width + 1}]] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value < 0} {
+                error "read_mismatch: $path: line $number: sigma \"$value\" at $corner is not a finite number of at least 0"
+            }
+            dict set sigmas $corner $value
+        }
+        set source [join [lrange $words [expr {$width + 2}] end]]
+        lappend rows [list $name $kind $sigmas $source]
+    }
+    if {$header eq ""} {
+        error "read_mismatch: $path: no header line"
+    }
+    if {[llength $rows] == 0} {
+        error "read_mismatch: $path: no rows"
+    }
+    return $rows
+}
+
+# Apply one deviate a row to the nominal parameters, as {parameters threshold}
+proc records::apply {parameters rows corner deviates} {
+    if {[llength $deviates] != [llength $rows]} {
+        error "apply: [llength $deviates] deviates for [llength $rows] rows"
+    }
+    set threshold 0.0
+    foreach row $rows deviate $deviates {
+        lassign $row name kind sigmas
+        measure::number apply "deviate of $name" $deviate
+        if {![dict exists $sigmas $corner]} {
+            error "apply: no sigma of $name at corner $corner"
+        }
+        set sigma [dict get $sigmas $corner]
+        if {$name eq "comparator"} {
+            set threshold [expr {$threshold + $sigma * $deviate}]
+            continue
+        }
+        set value [dict get $parameters $name]
+        if {$kind eq "relative"} {
+            set value [expr {$value * (1.0 + $sigma * $deviate)}]
+        } else {
+            set value [expr {$value + $sigma * $deviate}]
+        }
+        dict set parameters $name $value
+    }
+    return [list $parameters $threshold]
+}
+
+# Successive approximation from the top bit, as the FSM runs it
+# offsets holds va - vb at every code, and a bit is kept while va - vb stays
+# above the comparator's threshold. The first trial is the middle code.
+proc records::search {offsets threshold} {
+    set count [measure::series search offsets $offsets 2]
+    measure::number search threshold $threshold
+    set bits 0
+    while {(1 << $bits) < $count} {
+        incr bits
+    }
+    if {(1 << $bits) != $count} {
+        error "search: $count offsets, a power of two is needed"
+    }
+    set code 0
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        if {[lindex $offsets $trial] > $threshold} {
+            set code $trial
+        }
+    }
+    return $code
+}
+
+# Clamp offsets of the model at every code and one temperature
+proc records::clamp_offsets {parameters celsius} {
+    set count [expr {int([dict get $parameters trim_units]) + 1}]
+    set offsets {}
+    for {set code 0} {$code < $count} {incr code} {
+        lappend offsets [model::clamp $parameters $celsius $code]
+    }
+    return $offsets
+}
+
+# Mean, sample sigma, worst by magnitude, abs(mean) + 2.5 sigma, and the
+# samples whose magnitude is over a limit
+proc records::summary {values limit} {
+    set count [measure::series summary values $values 2]
+    measure::number summary limit $limit
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+
+    set worst [lindex $values 0]
+    set where 0
+    set over {}
+    set index 0
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+            set where $index
+        }
+        if {abs($value) > $limit} {
+            lappend over $index
+        }
+        incr index
+    }
+    return [dict create count $count mean $mean sigma $sigma worst $worst worst_index $where \
+        point [expr {abs($mean) + 2.5 * $sigma}] over [llength $over] over_indices $over]
+}
+
+# Box drift of every sample column of a temperature sweep, in column order
+proc records::drifts {table names} {
+    if {![dict exists $table temperature]} {
+        error "drifts: no temperature column"
+    }
+    set temperatures [dict get $table temperature]
+    set result {}
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            error "drifts: no column $name"
+        }
+        if {[catch {measure::box_drift $temperatures [dict get $table $name]} drift]} {
+            error "drifts: $name: $drift"
+        }
+        lappend result $drift
+    }
+    return $result
+}
+
+# Supply of each corner from the [[corner]] tables of a limits file
+proc records::corner_supplies {path} {
+    if {![file readable $path]} {
+        error "corner_supplies: $path: missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set supplies [dict create]
+    foreach block [regexp -all -inline -indices {\[\[corner\]\]} $text] {
+        set start [expr {[lindex $block 1] + 1}]
+        set rest [string range $text $start end]
+        if {[regexp -indices {\n\s*\[} $rest end]} {
+            set rest [string range $rest 0 [lindex $end 0]]
+        }
+        if {![regexp -line {^\s*name\s*=\s*"([^"]+)"} $rest -> name]} {
+            error "corner_supplies: $path: a corner table has no name"
+        }
+        if {![regexp -line {^\s*vdd\s*=\s*(\S+)\s*$} $rest -> vdd] || ![string is double -strict $vdd] || $vdd <= 0} {
+            error "corner_supplies: $path: corner $name has no supply"
+        }
+        dict set supplies $name $vdd
+    }
+    if {[dict size $supplies] == 0} {
+        error "corner_supplies: $path: no corner tables"
+    }
+    return $supplies
+}

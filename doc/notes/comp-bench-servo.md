@@ -3,3 +3,9 @@
 The comparator testbench finds the threshold with a servo. A behavioural current integrates va - vb up while comp is low and down while it is high, and the average over the last 10 us is the offset. A servo that switched its current with a hard comparison on v(comp) stopped on some mismatch samples with "timestep too small" at node comp, because the source jumps while the solver iterates on the edge. Use a smooth function of v(comp) (tanh with a 50 mV width) for the servo current.
 
 Note that ngspice treats > and < in a .control line as redirection, so use gt and lt in expressions there.
+
+## A ramp in place of the servo
+
+With the preamplifier's tail taken from the core's mirror gate (attempts 2 to 4 of the note on the preamplifier bias), the servo stopped again with "timestep too small", now on va, 1 to 9 ns after a strobe edge, on 1 to 3 of 20 samples at tt and at ff_hot and on the nominal run at ff_hot. A servo holds va - vb within a fraction of its step of the threshold at every strobe, so the latch starts near balance again and again. Neither a wider tanh (200 mV), twice or ten times the node capacitance, the trapezoidal method, a 10 ns step limit nor the Sparse solver in place of KLU removed it on every sample (runs `signoff sim signoff/pawgap.toml comp --corner tt` and `--corner ff_hot` on copies of the tree).
+
+A copy of the bench that ramps va - vb from -0.8 mV to +0.8 mV and back by 0.04 mV a strobe, and takes the mean of the value where comp first rises on the way up and first falls on the way down, completed on all 20 samples at tt, ss_cold and ff_hot with that tail. The step and the latch's hysteresis appear with opposite signs in the two crossings and cancel in the mean. On the kept preamplifier it gives 0.167 mV at ff_hot, against 0.169 mV from the servo. The servo stays in the bench, because it completes on every sample of the kept preamplifier and the ramp runs 45 % longer; the ramp is the fallback when the servo stalls again.

@@ -11,3 +11,23 @@ The row stays listed. The next step is to find the systematic part: strobe the c
 ## Common mode of the comparator bench
 
 The comparator bench fed the preamplifier a common mode of 0.656 V - 2 mV/C (T - 27 C), which is 50 mV to 80 mV above the clamp voltage of the core at code 16 (0.603 V at tt, 0.709 V at ss_cold and 0.478 V at ff_hot, measured by the compnoise bench). The bench now follows the core at 0.603 V - 1.6 mV/C (T - 27 C). On the same 20 samples at ff_hot (`signoff sim signoff/pawgap.toml comp --corner ff_hot`, schematic comparator) the residual offset moved only from -0.28 mV to +0.38 mV (sigma 0.164 mV) to -0.27 mV to +0.39 mV (sigma 0.169 mV), with +0.03 mV on the nominal devices. The common mode is therefore not the cause of the offset that the comparator shows in the whole circuit.
+
+## Threshold seen in the loop at ff, 105 C and 2.4 V
+
+The crossing ff_hot_low (ff, 105 C, 2.4 V, extracted core, nominal devices) ends on code 13 with va - vb at +0.489 mV. Saving va, vb, strobe and comp in a copy of that run's start-up deck gives va - vb at each strobe and the decision that followed:
+
+| Code on trial | va - vb at the strobe | comp |
+|---|---|---|
+| 16 | +0.004 mV | 0 |
+| 8 | +1.303 mV | 1 |
+| 12 | +0.697 mV | 1 |
+| 14 | +0.353 mV | 0 |
+| 13 | +0.490 mV | 1 |
+
+The comparator in the loop therefore switches between +0.35 mV and +0.49 mV, and va - vb 0.5 us before each strobe is within 0.02 mV of the value at the strobe, so the clamp has settled. A copy of the FSM with trials of 8 cycles in place of 4 (the strobe 6 us after the code step instead of 2 us) gave the same code sequence and the same 0.489 mV, which confirms that settling is not the cause.
+
+The comparator bench at ff_hot with the supply set to 2.4 V (`signoff sim signoff/pawgap.toml comp --corner ff_hot --at vdd=2.4 --samples 0`) gives +0.18 mV on nominal devices, against +0.03 mV at 3.6 V, and the preamplifier then draws 3.7 uA instead of 6.2 uA. The offset thus grows as the battery falls, because the preamplifier's bias comes from a resistor on vdd and its gain falls with its current, so more of the latch's own offset reaches the input. A further +0.2 mV to +0.3 mV appears only in the whole circuit. The next candidates are a preamplifier bias taken from a copy of the core current, which does not follow the battery, and a check of the load on comp, which differs between the bench (one inverter) and the whole circuit (the bridge into the FSM).
+
+## Bias from the core
+
+The first candidate was tried in five variants (see the note on the preamplifier bias). A 10 um by 2 um copy of M1 on the core's mirror gate ends the search at ff_hot_low on code 14 with 0.327 mV, and the worst of the three mismatch samples at ff_hot then reads 0.190 mV, but it halves the tail at 3.6 V and 105 C and doubles the comparator's offset sigma there (0.167 mV to 0.362 mV), so it was not kept. The load on comp was not changed.

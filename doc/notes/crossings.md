@@ -20,3 +20,20 @@ Three cases miss a row of the core:
 - The start-up at ff, 105 C, 2.4 V ends with the clamp 0.489 mV off (0.35 mV row). The search clears bit 4 at a true offset of +0.001 mV and bit 1 at +0.34 mV, so the comparator in the whole circuit decides 0.34 mV to 0.49 mV high there, against 0.18 mV on the comparator bench. The bias of the preamplifier comes from a resistor string on vdd, so at 2.4 V and 105 C its tail current and gain are lowest. The row crossing_clamp is kept and listed.
 
 The start-up at ss, -40 C, 3.6 V, which stopped with "timestep too small" in the first landing, now runs to the end with the clamp 0.011 mV off. It is kept as rows crossing_function and crossing_clamp. Note that Vref peaks at 2.77 V during that start-up, before the core settles, which the reported row startup_peak shows at the three corners of the specification.
+
+## Drawn blocks at the crossings
+
+The configurations of the four drawn blocks carry the six crossings as corners of their own, so `signoff run` judges each block row there too (`signoff sim signoff/pawgap_BLOCK.toml block`, extracted blocks). Every crossing holds:
+
+| Corner | npn Q1/Q2 area (7.85 to 8.15) | mirror output ratio error (at most 2 %) | resistor weights (at most 0.5 %) | trim step error (at most 2 % of an LSB) |
+|---|---|---|---|---|
+| tt | 7.99986 | 0.0022 % | 0.185 % | 0.178 % |
+| ss_cold | 8.00008 | 0.0015 % | 0.114 % | 0.116 % |
+| ff_hot | 8.00010 | 0.0067 % | 0.314 % | 0.308 % |
+| ss, -40 C, 3.6 V | 8.00008 | 0.0029 % | 0.114 % | 0.223 % |
+| ff, 105 C, 2.4 V | 8.00010 | 0.0022 % | 0.314 % | 0.075 % |
+| tt, res wcs, hbt bcs | 8.00013 | 0.0028 % | 0.152 % | 0.171 % |
+| tt, res bcs, hbt wcs | 7.99807 | 0.0017 % | 0.236 % | 0.187 % |
+| ss, -40 C, 2.4 V, res bcs | 8.00006 | 0.0008 % | 0.179 % | 0.120 % |
+| ff, 105 C, 3.6 V, res wcs | 8.00007 | 0.0120 % | 0.204 % | 0.221 % |
+

@@ -22,6 +22,8 @@ where Tr is 27 C, VT = kT/q and NF(T) = NF + TNF (T - Tr). The arrays are identi
 
 dVBE = NF(T) VT ln(n I2/I1), with n = 256/32 = 8.
 
+Mismatch of the arrays enters through Q1_AREA and Q2_AREA, the area of each array against its drawn units (both 1 in the fit). Then n = 8 Q1_AREA/Q2_AREA, and I_r in the VBE equation becomes I_r Q2_AREA.
+
 Each resistor is an rhigh part and an rsil part, each with the kit's coefficients:
 
 R(T) = Rh (1 + TC1h dT + TC2h dT^2) + Rs (1 + TC1s dT + TC2s dT^2)
@@ -32,17 +34,18 @@ va - vb = VOS + VSTEP (T/Tr)^PSTEP ln((1 + 16 u) / (1 + code u))
 
 Then I1 = (dVBE + va - vb)/R0 and I2 = va/R1 + I1, which the model solves together with dVBE by a fixed number of damped iterations. The 31 trim units of each branch carry u I(M1) each, so I(M1) = I2 / (1 + 31 u), with u(T) = U (1 + TCU dT + TCU2 dT^2). The output current is
 
-Iout = GAIN k I(M1) (1 + LINE (VDD - 3.3 V)),
+Iout = GAIN k (1 + K_MISMATCH Tr/T) I(M1) (1 + LINE (VDD - 3.3 V)),
 
-and it flows into Rout in parallel with whatever load is connected. Below VMIN (default 1.8 V, within a width of 10 mV) the output and the supply current fall to zero. VMIN is not fitted and is not judged by the bench.
+and it flows into Rout in parallel with whatever load is connected. K_MISMATCH is the relative error of the output mirror at 27 C, which scales as 1/T because M1 and M3 sit in weak inversion. It is 0 in the fit. Below VMIN (default 1.8 V, within a width of 10 mV) the output and the supply current fall to zero. VMIN is not fitted and is not judged by the bench.
 
 ## Parameters
 
-Every parameter below is fitted by `benches/model.tcl` at the corner it runs, and written to `model.params` in its run folder. `make model CORNER=tt` runs that bench and copies the file to `build/model/tt.params`.
+Every parameter below but the three mismatch terms is fitted by `benches/model.tcl` at the corner it runs, and written to `model.params` in its run folder. `make model CORNER=tt` runs that bench and copies the file to `build/model/tt.params`.
 
 | Parameter | Source |
 |---|---|
 | q1_units, q2_units | unit count of each array in the npn schematic |
+| q1_area, q2_area, k_mismatch | not fitted (1, 1 and 0); drawn by the model records, see the note on the model records |
 | r0h, r0s, r1h, r1s, routh, routs | lone segments of the sizes in the resistor schematic, simulated at the corner |
 | tc1h, tc2h, tc1s, tc2s | the same segments over -40 C to 105 C, averaged per material |
 | eg, vbe_r, xti | Q2 of the extracted npn array at a forced 3 uA, linear fit of Eq. 4 |
