@@ -1,6 +1,6 @@
 # pawgap
 
-pawgap is a self-calibrating, curvature-compensated current-mode bandgap reference for IHP SG13G2. It delivers 1.000 V to the reference buffer of the sensor ADC in a wearable body-temperature patch (10 Mohm in parallel with 2 pF) and runs straight from a 2.4 V to 3.6 V battery over -40 C to 105 C. Two diode-connected npn13G2 arrays are clamped to the same voltage by a self-biased wide-swing cascode mirror with no op-amp. The PTAT current dVBE/R0 and the CTAT current VBE/R1 add in one branch, and twice that current flows into Rout. R1 and Rout hold 15 % of their resistance in rsil against rhigh, which bends Vref against the curvature of VBE. At power-up a successive-approximation FSM trims a 5-bit PMOS current until the two clamped nodes are equal, then powers its comparator down.
+pawgap is a self-calibrating, curvature-compensated current-mode bandgap reference for IHP SG13G2. It delivers 1.000 V to the reference buffer of the sensor ADC in a wearable body-temperature patch (10 Mohm in parallel with 2 pF) and runs straight from a 2.4 V to 3.6 V battery over -40 C to 105 C. Two diode-connected npn13G2 arrays (32 and 256 units) are clamped to the same voltage by a self-biased wide-swing cascode mirror with no op-amp. The PTAT current dVBE/R0 and the CTAT current VBE/R1 add in one branch, and three times that current flows into Rout. R1 and Rout hold 15 % of their resistance in rsil against rhigh, which bends Vref against the curvature of VBE. At power-up a successive-approximation FSM trims a 5-bit PMOS current until the two clamped nodes are equal, then powers its comparator down. The npn array, the mirror, the resistors and the trim DAC are drawn in Magic, and every row is judged on their extraction.
 
 The technique follows "Bandgap voltage reference for IRFPA readout integrated circuit" (Zhao Gongyuan, Zhao Yiqiang, Infrared and Laser Engineering, vol. 44, no. 9, 2015), sections 2.2 and 2.3.
 
@@ -8,17 +8,17 @@ The technique follows "Bandgap voltage reference for IRFPA readout integrated ci
 
 ```
  vdd ─┬──────────────┬───────────────────────┬───────────────────┐
-      │        pawgap_mirror: M1 M2 M3 (2 units), PMOS cascodes   │
+      │        pawgap_mirror: M1 M2 M3 (3 units), PMOS cascodes   │
  pawgap_start ─▶ pg  │                       │              pawgap_trim
       │        NMOS cascodes, clamp pair M5 M6│              31 units, steered
       │              │ va                    │ vb            through M5 or into va
       │  pawgap_res: R1 ──┤ R0               │                   │
-      │              │    pawgap_npn: Q1 (128)  Q2 (16)          ▼ 2 I
+      │              │    pawgap_npn: Q1 (256)  Q2 (32)          ▼ 3 I
       │              vss                                  vref ── Rout ── vss
       │
       │  va, vb ─▶ pawgap_preamp (auto-zero on cap_cmim) ─▶ pawgap_latch (dvdd) ─▶ comp
-      │  pawgap_ready (core running, vdd above a VBE + VGS + VSG stack) ──────────▶ ready
- dvdd ─┴── pawgap_lvshift ◀── trim[4:0], az, en ◀── pawgap_cal (FSM) ◀── clk, rst_n, comp, ready
+      │  pawgap_ready (core running, vdd above a VBE + VGS + VSG stack) ──▶ ready, hold
+ dvdd ─┴── pawgap_lvshift ◀── trim[4:0], az, en ◀── pawgap_cal (FSM) ◀── clk, rst_n, comp, ready, hold
 ```
 
 ## Results
@@ -55,16 +55,36 @@ Every figure below comes from the schematic (no layout is drawn yet and no model
 | Npn term of Vref, only the npn mismatch drawn, seeds 7 to 26 | 0.35 % budget | 0.33 % one sigma | | | `make npn-term` |
 | Model against transistors, flow slack | | not built | | | pending |
 
+## Drawn core
+
+The npn array, the cascode mirror, the resistor arrays and the trim DAC are drawn by one Magic Tcl script each in `layout/`, and `make layout` writes their GDS under `build/gds/`. Each has a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and one row on the block alone. The start-up injector, the ready detector, the level shifters and the comparator are not drawn and are simulated from their schematics.
+
+| Block | Matching | Area | Block row (tt, ss_cold, ff_hot) |
+|---|---|---|---|
+| pawgap_npn | 32 Q2 units among 256 Q1 units in 3 by 3 tiles with Q2 at each centre, one centroid, a ring of 76 dummies | 184 um by 110 um | Q1/Q2 area seen by dVBE, 8.000 within 0.02 % |
+| pawgap_mirror | M3, M1, M2 fingers in the pattern D M3 M1 M3 M2 M3 M3 M2 M3 M1 M3 D with their cascodes, M5 and M6 as A B B A A B B A with dummies | 220 um by 142 um | I(vref)/(3 I(va)) within 0.007 % |
+| pawgap_res | rhigh segments of 50 um and rsil segments of 100 um, the three resistors interleaved about one centroid, dummies at both ends | 206 um by 179 um | Rout/R1 and Rout/R0 within 0.31 % of the schematic |
+| pawgap_trim | one column of 71 unit rows, each unit with its cascode beside it, every bit and both fixed groups with their centroid on the middle row, dummy rows at both ends and beside the two inner tie rows | 86 um by 121 um | worst step within 0.18 %, 0.12 % and 0.31 % of an LSB |
+
+![npn array](doc/img/pawgap_npn_layout.png)
+![mirror](doc/img/pawgap_mirror_layout.png)
+![resistors](doc/img/pawgap_res_layout.png)
+![trim DAC](doc/img/pawgap_trim_layout.png)
+
+The pictures are generated by `make pictures` (`layout/render.py`). `make pex` extracts the npn array and simulates the whole reference on the drawn blocks (signoff extracts the mirror, the resistors and the trim DAC itself). The extracted npn13G2 lines get `selft=0`, as in the schematic, because the model's self-heating stalls the solver at zero current and when cold. `make rules` measures the latch-up rule LU.b and the wide-metal spacings on the drawn GDS with `layout/rules.py`.
+
 ## Getting started
 
 You need the tools listed below on PATH and the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`).
 
 ```
-make sch     # the whole reference at typical, with the FSM in the loop
-make test    # netlists, the Tcl tests, then signoff run on every configuration in signoff/
+make sch     # the whole reference on its schematics at typical, with the FSM in the loop
+make test    # netlists, layout, extraction, the Tcl and rule tests, signoff run on every configuration in signoff/, then the datasheet
 ```
 
-Other targets: `make netlist` (xschem netlists of the leaf cells and the d_cosim build of the FSM), `make cal CORNER=ss TEMP=-40` (calibration with the logic in the loop at one corner and temperature), `make corners` (every plain bench at the three corners), `make mc SEED=7` (the trim search on 20 mismatch samples from seed 7 on, written to `build/mc/all/results.csv`), `make npn-term` (the same with only the npn mismatch drawn), `make test-tcl` and `make logic`.
+Other targets: `make netlist` (xschem netlists of the leaf cells and the d_cosim build of the FSM), `make layout`, `make pex`, `make rules`, `make pictures`, `make cal CORNER=ss TEMP=-40` (calibration with the logic in the loop at one corner and temperature), `make corners` (every plain bench at the three corners), `make mc SEED=7` (the trim search and drift on 20 mismatch samples drawn from seed 7 at every corner, written to `build/mc/all_7/`), `make npn-term` (the same with only the npn mismatch drawn), `make test-tcl`, `make test-rules`, `make logic`, `make flow` (the FSM through OpenROAD-flow-scripts), `make model CORNER=tt` (the model fitted at one corner, written to `build/model/`), `make model-records` (trimmed Vref and drift over 1,000 model samples a corner, written to `build/records/`), `make gates` (the whole-circuit start-up at typical with the routed FSM), `make sch-corners` (the main benches on the schematics at the three corners, written to `build/sch/`) and `make datasheet` (doc/datasheet.md and its plots from the sign-off tables of `make test`, or from runs of its own on a fresh tree).
+
+The crossed corners are in `signoff/pawgap_crossings.toml`. Run one bench there with `signoff sim signoff/pawgap_crossings.toml BENCH`.
 
 ## Tools
 
@@ -73,9 +93,15 @@ Other targets: `make netlist` (xschem netlists of the leaf cells and the d_cosim
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list. |
 | ngspice 45 with OSDI and d_cosim | every bench |
 | xschem 3.4 | netlists of the leaf cells |
-| Icarus Verilog 13 | the FSM in d_cosim and its bench |
-| Tcl 8.6 | measurement code, the trim search, the schematic writer and the tests |
-| GNU make | the flow |
+| Magic 8.3 | the layout scripts |
+| KLayout 0.30 (Python module, `$PYTHON_EXE`) | the rhigh markers, the rule script and the pictures |
+| Icarus Verilog 13 | the FSM in d_cosim, its bench and the bench of the routed netlist |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD, Yosys and OpenSTA | synthesis, place and route and timing of the FSM on sg13g2_stdcell |
+| KLayout 0.30 in batch mode | the kit's DRC deck on the routed FSM |
+| OpenVAF | the Verilog-A model |
+| gnuplot 6 | the plots of the datasheet |
+| Tcl 8.6 | measurement code, the command benches, the model fit, the datasheet writer, the trim array writer and the tests |
+| GNU make | the build |
 
 ## Ports
 
@@ -94,20 +120,45 @@ The subcircuit is `pawgap vref done trim4 trim3 trim2 trim1 trim0 clk rst_n vdd 
 
 ## Calibration
 
-After rst_n and ready are both high (each synchronised by two flip-flops), the FSM spends 16 cycles settling, auto-zeroes the preamp for 4, tries each bit from the top for 4 cycles and finishes in 2, so done rises on the 42nd clock edge after the later release. The synchronisers take 3 of the 16 settling cycles, so the preamp is enabled for 13 cycles before auto-zero. A fall of ready returns the code to 16 and clears done. A trim bit of 1 steers its units through M5, which lowers va, and comp = 1 means va > vb at the strobe, so a bit is kept while comp is 1. One LSB moves va - vb by about 0.13 mV.
+After rst_n and ready are both high (each synchronised by two flip-flops), the FSM spends 16 cycles settling, auto-zeroes the preamp for 4, tries each bit from the top for 4 cycles and finishes in 10, so done rises on the 50th clock edge after the later release. The synchronisers take 3 of the 16 settling cycles, so the preamp is enabled for 13 cycles before auto-zero. The finish waits 10 cycles because switching the preamp off kicks Vref by about 0.5 % for 3 us, so Vref has settled when done rises. A trim bit of 1 steers its units through M5, which lowers va, and comp = 1 means va > vb at the strobe, so a bit is kept while comp is 1. One LSB moves va - vb by 0.13 mV to 0.16 mV.
+
+pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VBE, VGS and VSG stack, with no hysteresis and no filter. Until done, any synchronised low of ready returns the code to 16 and restarts the search. hold falls when the core current stops, when the injector runs, or when vdd drops below a lower stack threshold (1.45 V at ss_cold, 1.25 V at tt and 0.95 V at ff_hot), far below ready's. After done, the FSM restarts only when hold has been low for 32 cycles, or on rst_n, so a battery droop keeps the code while a brown-out recalibrates.
+
+| Event | Response | Bench |
+|---|---|---|
+| ready low for one cycle before done | search restarts from code 16 | FSM bench |
+| 200 mV droop or dip to 2.0 V for 20 us after done | code and done kept | droop |
+| hold low for 31 cycles after done | code and done kept | FSM bench |
+| hold low for 33 cycles, or a 60 us dip to 0.5 V, after done | done falls, the search runs again | FSM bench, vdip |
+| 10 us drop to 1.0 V in the trial of bit 4 | search restarts and ends on its code | brownout |
+| logic supply 100 us after the battery | level shifters power up as for a low input, calibration after rst_n | dvddlate |
 
 ## Layout of the work tree
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf cells. pawgap_mirror, pawgap_npn, pawgap_res, pawgap_preamp, pawgap_latch and pawgap_lvshift are hand-written; pawgap_trim, pawgap_start and pawgap_ready are typed out by `scripts/gen_schematics.tcl` |
+| xschem/ | leaf cells, drawn with wires; the trim array alone is typed out by `scripts/gen_schematics.tcl`, which says so on the sheet |
+| layout/ | the Magic scripts of the drawn blocks, the rhigh marker script, the rule script and the picture script |
 | spice/ | the hand-written levels above them: pawgap_core, pawgap_comp, pawgap_cal (d_cosim and bridges) and pawgap |
 | rtl/, tb/ | the FSM, its d_cosim wrapper, and its self-checking bench |
-| benches/ | ngspice decks and the Tcl trim search |
-| tcl/ | measurement code (raw file reader, box drift, settling, trim code) |
-| tests/ | tests of the measurement code, with their inputs in tests/cases/ |
-| doc/ | the review table and the design notes |
+| flow/ | the settings, constraints and scripts of the FSM's OpenROAD flow and its bench |
+| model/ | the Verilog-A model of the reference |
+| scripts/ | the trim array writer and the datasheet writer |
+| benches/ | ngspice decks, the DC rig they share, and the Tcl command benches (trim search, headroom, mirror ratio, M5 offset) |
+| tcl/ | measurement code (raw file reader, box drift, slope, peak, settling, trim code, netlist lookup) and the model's equations and fit |
+| tests/ | tests of the measurement code and of the rule script, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet and its template, the review table, the design notes and the pictures |
+
+## Verdict
+
+`signoff run signoff/pawgap.toml` ends with SIGNOFF OPEN, not SIGNOFF PASS: the rows listed in `signoff/pending` still miss, each with its figure and reason there, and every other row is met. The Verilog-A model (row model_agreement), the routed FSM (flow_drc, flow_setup, flow_hold) and the datasheet are built, and the four planted faults (the injector's hold-off copy gated from vdd, the raw ready read in place of its synchroniser, the rsil segment of R0 entered ten times too long and a missing substrate tie row in the mirror) are caught. `signoff run signoff/pawgap_crossings.toml` also ends with SIGNOFF OPEN, because of the clamp at ff, 105 C and 2.4 V. The configurations of the four drawn blocks end with SIGNOFF PASS at the three corners and the six crossings.
 
 ## Known limits of this version
 
-The ready threshold is a CTAT stack and falls to 1.82 V at ff_hot, where the comparator no longer decides to one LSB, so a slow battery ramp at that corner ends 0.82 mV off in va - vb (see the design notes on the false ready). PSRR at 100 kHz misses its 30 dB stretch goal since the cascodes were widened for headroom, and the drift at tt misses the 12 ppm/C stretch goal because R0 is set to centre the slow and fast corners. The crossed corners, drift on the mismatch samples, the model, the FSM flow and the layout are not built yet.
+- The drift after calibration on mismatch samples reaches 74 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples (`make model-records`) 81, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
+- A threshold offset of M5 that the search cancels at 27 C still moves the drift by about 5 ppm/C per mV, because the trim step follows gm5. A resistor in each clamp source would make the step flat.
+- The raw ready threshold sits 0.05 V to 0.2 V below the supply at which the core regulates, so a search on a slow battery ramp at ff_hot ends off in va - vb.
+- The preamplifier's bias follows the battery. At ff, 105 C and 2.4 V the comparator decides about 0.4 mV high in the whole circuit, so the clamp ends 0.49 mV off, and one of three mismatch samples at ff_hot ends 0.72 mV off. A tail copied from the core's mirror gate mends both but doubles the comparator's offset sigma at ff_hot (see the note on the preamplifier bias).
+- The core rejects the supply by only 27 dB at 100 kHz, so a 200 mV droop with 1 us edges moves Vref by about 0.7 % for a few microseconds.
+- Vref peaks well above 1 V during the first microseconds of a start-up (reported by row startup_peak; 2.66 V at ss, -40 C, 3.6 V).
+- With the logic supply off, the battery current at ff_hot is the core's own 21.9 uA, over the project's 20 uA row at that corner; the specification bounds the supply current at tt only.
