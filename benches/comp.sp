@@ -13,21 +13,21 @@ Rva va_source va 30k
 Rvb common_source vb 30k
 
 * add a little node capacitance, far less than the core's own so that kickback still shows
-* Without it the servo can stall the timestep on va in some mismatch samples.
+* Without it the timestep can stall on va in some mismatch samples.
 Cva va 0 100f
 Cvb vb 0 100f
 
-* servo va - vb onto the threshold, down while comp is high and up while it is low
-* Slew at 0.4 mV/us for the first 5 us to reach the offset, then at 0.1 mV/us for a fine dither.
-* Keep the current a smooth function of comp, because a hard switch stalls the timestep.
-Bservo 0 difference I = (time > 22u ? (time < 27u ? 4e-4 : 1e-4) : 0) * tanh((0.5 * v(dvdd) - v(comp)) / 0.05)
-Cservo difference 0 1u
-Rservo difference 0 1T
+* ramp va - vb through the threshold, up and then down, by 0.04 mV a strobe
+* A servo that dithers about the threshold holds the latch near balance at every strobe,
+* and ngspice then stalls the timestep in some samples; the ramp passes the threshold
+* once each way, and the mean of the two crossings cancels the step and the hysteresis.
+Vdifference difference 0 PWL(0 0 22u 0 22.25u -0.8m 42.25u 0.8m 62.25u -0.8m)
+Ehalf half 0 dvdd 0 0.5
 
 * drive the controls as the FSM does, through 1 kohm
-Ven en_source 0 PWL(0 0 2u 0 2.005u {dvdd} 42u {dvdd} 42.005u 0)
+Ven en_source 0 PWL(0 0 2u 0 2.005u {dvdd} 62.5u {dvdd} 62.505u 0)
 Vaz az_source 0 PWL(0 0 18u 0 18.005u {dvdd} 22u {dvdd} 22.005u 0)
-Vstrobe strobe_source 0 PULSE(0 {dvdd} 22.5u 5n 5n 0.245u 0.5u 40)
+Vstrobe strobe_source 0 PULSE(0 {dvdd} 22.5u 5n 5n 0.245u 0.5u 80)
 Ren en_source en 1k
 Raz az_source az 1k
 Rstrobe strobe_source strobe 1k
@@ -42,24 +42,25 @@ XMload_p comp_b comp load_supply load_supply sg13_lv_pmos w=1.12u l=0.13u ng=1 m
 
 .control
 set num_threads=1
-save v(comp) v(dvdd) v(difference) i(vvdd) i(vdvdd)
-tran 5n 45u
+save v(comp) v(half) v(difference) i(vvdd) i(vdvdd)
+tran 5n 65.5u
 
 * measure supply currents
 meas tran vdd_on avg i(vvdd) from=15u to=17u
 meas tran dvdd_on avg i(vdvdd) from=15u to=17u
-meas tran vdd_off avg i(vvdd) from=44u to=45u
+meas tran vdd_off avg i(vvdd) from=64.5u to=65.5u
 let iq_on_ua = -(vdd_on + dvdd_on) * 1e6
 let iq_off_na = -vdd_off * 1e9
 
-* average the servo over its last 10 us
-meas tran settled avg v(difference) from=32u to=42u
-meas tran low min v(difference) from=32u to=42u
-meas tran high max v(difference) from=32u to=42u
-let offset_signed_mv = settled * 1e3
+* find where comp flips on each ramp; the previous strobe decided the other way
+meas tran t_up when v(comp)=v(half) rise=1 from=22.6u to=42.4u
+meas tran t_down when v(comp)=v(half) fall=1 from=42.6u to=62.4u
+meas tran d_up find v(difference) at=t_up
+meas tran d_down find v(difference) at=t_down
+let offset_signed_mv = (d_up + d_down) / 2 * 1e3
 let offset_mv = abs(offset_signed_mv)
-let dither_mv = (high - low) * 1e3
-echo "dither_mv = $&dither_mv"
+let hysteresis_mv = (d_up - d_down) * 1e3
+echo "hysteresis_mv = $&hysteresis_mv"
 echo "offset_signed_mv = $&offset_signed_mv"
 echo "offset_mv = $&offset_mv"
 echo "iq_on_ua = $&iq_on_ua"

@@ -167,20 +167,22 @@ foreach {name count} [list branch 1 output 1 trim [expr {2 * [dict get $paramete
 }
 bench::progress model "mirror: M1 from [llength $found(branch)] devices, output from [llength $found(output)], trim units [llength $found(trim)]"
 
-# Simulate the core at every code over temperature, and at both supply ends
+# Simulate the core at every code over temperature, and at both supply ends,
+# one deck a code so that the sweeps run side by side
 set high $env(SIGNOFF_DVDD)
-set deck "* pawgap core for the model\n.include $header\n.include $cells\n"
-append deck [bench::source_text $root benches/dc_rig.spice]
-append deck "\nVvdd vdd 0 {vdd}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+set head "* pawgap core for the model\n.include $header\n.include $cells\n"
+append head [bench::source_text $root benches/dc_rig.spice]
+append head "\nVvdd vdd 0 {vdd}\n.control\nset wr_singlescale\nset wr_vecnames\n"
 set saved {v(vref) v(va) v(vb)}
 foreach name {branch output trim} {
     foreach device $found($name) {
         lappend saved "@n.xcore.$device.nsg13_hv_pmos\[ids\]"
     }
 }
-append deck "save [join $saved]\n"
-append deck "dc vvdd 2.4 3.6 1.2\nwrdata [file join $folder line.txt] v(vref)\n"
+set decks [list model_line "$head[join [list "save v(vref)" "dc vvdd 2.4 3.6 1.2" "wrdata [file join $folder line.txt] v(vref)" .endc .end] \n]"]
 foreach code [concat $fit_codes $held_codes] {
+    set deck "$head"
+    append deck "save [join $saved]\n"
     foreach bit {4 3 2 1 0} {
         append deck "alter vcode$bit dc = [expr {($code >> $bit) & 1 ? $high : 0}]\n"
     }
@@ -195,10 +197,11 @@ foreach code [concat $fit_codes $held_codes] {
         append deck "wrdata [file join $folder mirror.txt] branch output trim\n"
     }
     append deck "wrdata [file join $folder core_$code.txt] v(vref) v(va) v(vb)\n"
+    append deck ".endc\n.end"
+    lappend decks model_core_$code $deck
 }
-append deck ".endc\n.end"
-bench::progress model "simulating the core at codes [join [concat $fit_codes $held_codes] {, }]"
-bench::run model_core $folder $deck
+bench::progress model "simulating the core at codes [join [concat $fit_codes $held_codes] {, }], side by side"
+bench::run_parallel $folder $decks
 
 # Mirror ratio and trim unit share from the device currents at code 16
 set path [file join $folder mirror.txt]

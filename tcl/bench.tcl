@@ -80,3 +80,40 @@ proc bench::run {name folder deck} {
     }
     return $lines
 }
+
+# Run several independent decks at once, one single-threaded ngspice each, and
+# check every log as bench::run does. decks is a list of name and deck pairs.
+proc bench::run_parallel {folder decks} {
+    set running {}
+    foreach {name deck} $decks {
+        set path [file join $folder $name.sp]
+        set channel [open $path w]
+        puts $channel $deck
+        close $channel
+        set log [file join $folder $name.log]
+        # The shell writes ngspice's output to the log and hands back only its exit status
+        set command [list sh -c {ngspice -b "$0" > "$1" 2>&1; echo "exit $?"} $path $log]
+        lappend running $name $log [open "|$command" r]
+    }
+    set failed {}
+    foreach {name log pipe} $running {
+        set status [string trim [read $pipe]]
+        if {[catch {close $pipe} message]} {
+            lappend failed "$name: ngspice could not be run: $message"
+        } elseif {$status ne "exit 0"} {
+            lappend failed "$name: ngspice failed with [expr {$status eq "" ? "no status" : $status}] (see $log)"
+        }
+    }
+    foreach {name log pipe} $running {
+        set channel [open $log]
+        set lines [split [read $channel] \n]
+        close $channel
+        set error [ngspice_error $lines]
+        if {$error ne ""} {
+            lappend failed "$name: ngspice: $error (see $log)"
+        }
+    }
+    if {[llength $failed]} {
+        fail [lindex $decks 0] [join $failed "; "]
+    }
+}

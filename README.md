@@ -23,37 +23,15 @@ The technique follows "Bandgap voltage reference for IRFPA readout integrated ci
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet and no model is fitted), from the `signoff run signoff/pawgap.toml` that `make test` runs, except the npn term, which comes from `make npn-term` (with MOS and resistors nominal, so the later change of the resistor widths does not touch it). Each cell gives the worst value at that corner over the supplies and samples that the row names. Rows that are not met, and parts that are not built, are listed in `signoff/pending` with their reason.
+Each cell gives the worst value of the row at that corner over the supplies, temperatures and samples that the row names; the limit column gives the row's limit and unit. Cells are empty where the row is judged at other corners only. Rows that miss, and their reasons, are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| Vref error after calibration, whole circuit (function) | at most 2 % | 0.42 % | 1.11 % | 1.26 % | startup |
-| Calibration cycles from the start of the ramp | at most 100 | 62 | 62 | 62 | startup |
-| Settling to 0.5 % | at most 150 us | 46.9 us | 45.1 us | 48.6 us | startup |
-| Supply current, calibrated, comparator off | at most 20 uA | 12.07 uA | | | startup |
-| abs(va - vb) after calibration | at most 0.35 mV | 0.010 mV | 0.126 mV | 0.179 mV | startup |
-| Drift at 3.3 V, box method, -40 C to 105 C | at most 40 ppm/C (12 at tt, stretch) | 18.4 ppm/C (stretch not met) | 29.5 ppm/C | 36.9 ppm/C | drift |
-| Vref after the search at DC, worst of 20 samples | at most 2 % | 1.36 % | 1.94 % | 1.71 % | trim |
-| Vref at code 16, worst of 20 samples (reported) | | 1.44 % | 2.08 % | 1.66 % | trim |
-| PSRR at 1 kHz, worst of 2.4, 3.3 and 3.6 V | at least 40 dB | 64.9 dB | 63.0 dB | 64.7 dB | psrr |
-| PSRR at 100 kHz (stretch, not met) | at least 30 dB | 27.1 dB | 25.2 dB | 29.2 dB | psrr |
-| Line regulation, 2.4 V to 3.6 V, worst of codes 0, 16, 31 | at most 10 mV | 0.13 mV | 0.15 mV | 0.18 mV | line |
-| Core alone after a 1 ms ramp | 0.95 V to 1.05 V | 0.9958 V | 0.9882 V | 1.0116 V | coreup |
-| Injector current once started | at most 1 nA | 1.3e-06 nA | 1.7e-10 nA | 0.00076 nA | coreup |
-| Least VDS - VDSAT of the stacked devices | at least 50 mV | 130 mV | 100 mV | 84 mV | headroom |
-| Phase margin of the core loop (180 where the loop gain never reaches 0 dB) | at least 45 deg | 180 deg | 180 deg | 180 deg | loop |
-| Output mirror I(M3)/(2 I(M1)), one sigma of 20 samples | at most 0.2 % | 0.179 % | | | mirror |
-| Comparator residual offset, one sigma of 20 samples | at most 0.2 mV | 0.097 mV | | | comp |
-| Comparator current on and off | at most 10 uA and 10 nA | 3.38 uA, 0.26 nA | 1.43 uA, 0.26 nA | 6.20 uA, 1.05 nA | comp |
-| Slow ramp (dvdd first, 1 ms battery ramp): Vref error | at most 2 % | 0.26 % | 1.11 % | 1.67 % | slowramp |
-| Slow ramp: abs(va - vb) after calibration | at most 0.35 mV | 0.286 mV | 0.126 mV | 0.824 mV, not met | slowramp |
-| Slow ramp: vdd when done rises (reported) | | 2.15 V | 2.40 V | 1.82 V | slowramp |
-| Battery dip to 2.0 V after calibration: Vref error | at most 2 % | 0.42 % | 1.11 % | 1.26 % | vdip |
-| Battery dip: abs(va - vb) after recalibration | at most 0.35 mV | 0.010 mV | 0.126 mV | 0.179 mV | vdip |
-| abs(va - vb) after calibration with M5 moved by +1 mV and -1 mV | at most 0.35 mV | 0.040 mV and 0.011 mV | | | skew_up, skew_down |
-| FSM bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | | logic |
-| Npn term of Vref, only the npn mismatch drawn, seeds 7 to 26 | 0.35 % budget | 0.33 % one sigma | | | `make npn-term` |
-| Model against transistors, flow slack | | not built | | | pending |
+- The schematic columns come from `make sch-corners` (`signoff sim signoff/pawgap.toml startup drift trim psrr line coreup loop headroom --schematic`, every cell from its schematic), run on commit @SCHCOMMIT@.
+- The extracted columns come from the `signoff run signoff/pawgap.toml` of CI on a clean clone of commit @CICOMMIT@, with the npn array, the mirror, the resistors and the trim DAC extracted from their drawn layouts and the start-up injector, ready detector, level shifters and comparator from their schematics. signoff marks these rows "on the schematic" because some cells are schematics.
+- The model column of the specification is the model bench: row model_agreement holds the largest difference between the Verilog-A model and the transistors over temperature, supply and code at each corner. `make model-records` draws 1,000 model samples a corner (see the note on the model records).
+
+@TABLE@
+
+Further figures from the same CI run: the crossings (`signoff/pawgap_crossings.toml`) and the drawn blocks at the crossings are in the note on the crossed corners, and the FSM bench, the flow and the planted faults in the datasheet.
 
 ## Drawn core
 
@@ -155,10 +133,10 @@ pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VB
 
 ## Known limits of this version
 
-- The drift after calibration on mismatch samples reaches 74 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples (`make model-records`) 81, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
+- The drift after calibration on mismatch samples reaches 75 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples (`make model-records`) 82, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
 - A threshold offset of M5 that the search cancels at 27 C still moves the drift by about 5 ppm/C per mV, because the trim step follows gm5. A resistor in each clamp source would make the step flat.
 - The raw ready threshold sits 0.05 V to 0.2 V below the supply at which the core regulates, so a search on a slow battery ramp at ff_hot ends off in va - vb.
-- The preamplifier's bias follows the battery. At ff, 105 C and 2.4 V the comparator decides about 0.4 mV high in the whole circuit, so the clamp ends 0.49 mV off, and one of three mismatch samples at ff_hot ends 0.72 mV off. A tail copied from the core's mirror gate mends both but doubles the comparator's offset sigma at ff_hot (see the note on the preamplifier bias).
+- The preamplifier's bias follows the battery. At ff, 105 C and 2.4 V the comparator decides about 0.4 mV high in the whole circuit, so the clamp ends 0.49 mV off, and one of three mismatch samples at ff_hot ends 0.39 mV off. A tail copied from the core's mirror gate mends both but doubles the comparator's offset sigma at ff_hot (see the note on the preamplifier bias).
 - The core rejects the supply by only 27 dB at 100 kHz, so a 200 mV droop with 1 us edges moves Vref by about 0.7 % for a few microseconds.
 - Vref peaks well above 1 V during the first microseconds of a start-up (reported by row startup_peak; 2.66 V at ss, -40 C, 3.6 V).
 - With the logic supply off, the battery current at ff_hot is the core's own 21.9 uA, over the project's 20 uA row at that corner; the specification bounds the supply current at tt only.

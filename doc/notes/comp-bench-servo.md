@@ -6,6 +6,13 @@ Note that ngspice treats > and < in a .control line as redirection, so use gt an
 
 ## A ramp in place of the servo
 
-With the preamplifier's tail taken from the core's mirror gate (attempts 2 to 4 of the note on the preamplifier bias), the servo stopped again with "timestep too small", now on va, 1 to 9 ns after a strobe edge, on 1 to 3 of 20 samples at tt and at ff_hot and on the nominal run at ff_hot. A servo holds va - vb within a fraction of its step of the threshold at every strobe, so the latch starts near balance again and again. Neither a wider tanh (200 mV), twice or ten times the node capacitance, the trapezoidal method, a 10 ns step limit nor the Sparse solver in place of KLU removed it on every sample (runs `signoff sim signoff/pawgap.toml comp --corner tt` and `--corner ff_hot` on copies of the tree).
+With the preamplifier's tail taken from the core's mirror gate (attempts 2 to 4 of the note on the preamplifier bias), the servo stopped again with "timestep too small", now on va, 1 to 9 ns after a strobe edge, on 1 to 3 of 20 samples at tt and at ff_hot and on the nominal run at ff_hot. Neither a wider tanh (200 mV), twice or ten times the node capacitance, the trapezoidal method, a 10 ns step limit nor the Sparse solver in place of KLU removed it on every sample (runs `signoff sim signoff/pawgap.toml comp --corner tt` and `--corner ff_hot` on copies of the tree). CI then showed the same stall on the kept preamplifier: 2 of the 20 samples at tt gave no value once the bench's common mode had moved to the core's clamp voltage. A servo holds va - vb within a fraction of its step of the threshold at every strobe, so the latch starts near balance again and again, and sooner or later one of those starts stalls the solver.
 
-A copy of the bench that ramps va - vb from -0.8 mV to +0.8 mV and back by 0.04 mV a strobe, and takes the mean of the value where comp first rises on the way up and first falls on the way down, completed on all 20 samples at tt, ss_cold and ff_hot with that tail. The step and the latch's hysteresis appear with opposite signs in the two crossings and cancel in the mean. On the kept preamplifier it gives 0.167 mV at ff_hot, against 0.169 mV from the servo. The servo stays in the bench, because it completes on every sample of the kept preamplifier and the ramp runs 45 % longer; the ramp is the fallback when the servo stalls again.
+The bench now ramps va - vb from -0.8 mV to +0.8 mV and back by 0.04 mV a strobe, and takes the mean of the value where comp first rises on the way up and first falls on the way down. The step and the latch's hysteresis appear with opposite signs in the two crossings and cancel in the mean; their sum is printed as hysteresis_mv. A threshold beyond 0.8 mV leaves no crossing, and the run then gives no value. On the kept preamplifier (`signoff sim signoff/pawgap.toml comp`, schematic comparator):
+
+| Corner | Servo | Ramp |
+|---|---|---|
+| tt, 20 samples | 2 of 20 stalled in CI | 0.072 mV one sigma, every sample completed |
+| ff_hot, 20 samples | 0.169 mV | 0.167 mV |
+
+The ramp runs 65.5 us against 45 us for the servo.

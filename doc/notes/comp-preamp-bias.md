@@ -24,7 +24,7 @@ Each was run on a copy of the tree with the npn array, mirror, resistors and tri
 | `signoff sim signoff/pawgap_crossings.toml startup --corner ss_cold_high`: crossing_clamp | 0.011 mV | 0.011 mV, code 16 |
 | `signoff sim signoff/pawgap.toml startup --corner tt`: settling, clamp, supply current | 46.9 us, 0.010 mV, 15.1 uA | 46.9 us, 0.010 mV, 15.1 uA; Vref jumps by +0.33 % when en falls and settles before done |
 | same, clamp_after_cal_mismatch over three samples | | 0.169 mV worst |
-| `signoff sim signoff/pawgap.toml startup --corner ff_hot`: clamp_after_cal_mismatch | 0.72 mV on sample 2 | 0.190 mV worst of three |
+| `signoff sim signoff/pawgap.toml startup --corner ff_hot`: clamp_after_cal_mismatch | 0.72 mV on sample 2 of an earlier draw, 0.393 mV in the last CI | 0.190 mV worst of three, on a draw of its own, because the added devices change the netlist that the draw follows |
 | `signoff sim signoff/pawgap.toml slowramp --corner ff_hot`: slowramp_clamp | 0.82 mV | 0.503 mV |
 | comparator bench at tt, residual sigma of 20 samples, current on | 0.097 mV, 3.38 uA | 0.090 mV, 3.86 uA |
 | comparator bench at ss_cold, the same | | 0.056 mV, 3.52 uA |
@@ -40,4 +40,4 @@ A tail that holds over the battery and still gives 5 uA at 105 C needs loads who
 
 ## Comparator bench
 
-With the tail of attempt 2 to 4, the comparator bench's servo stopped with "timestep too small" on some samples (see the note on the comparator bench servo). The ff_hot figures above come from a copy of the bench that ramps va - vb through the threshold, run both on attempt 4 and on the kept preamplifier on 20 samples each (`signoff sim signoff/pawgap.toml comp --corner ff_hot`); on the kept preamplifier it gives 0.167 mV, against 0.169 mV from the servo.
+With the tail of attempts 2 to 4, the comparator bench's servo stopped with "timestep too small" on some samples, and the bench now ramps va - vb through the threshold instead (see the note on the comparator bench servo). The ff_hot figures above come from the ramp, run both on attempt 4 and on the kept preamplifier on 20 samples each (`signoff sim signoff/pawgap.toml comp --corner ff_hot`); on the kept preamplifier it gives 0.167 mV, against 0.169 mV from the servo.

@@ -8,7 +8,7 @@ Rows drift_mismatch (drift after the DC search on 20 samples at each corner, at 
 |---|---|---|---|
 | 1 | R0 swept over 62.0, 64.0 and 63.1 kohm to centre the nominal drift between ss_cold and ff_hot | nominal worst corner from 56 to 34 ppm/C; no R0 lowers both ends at once | the note on the drift centred over the corners |
 | 2 | output mirror units doubled in area (500 um2 to 980 um2) | mirror ratio sigma 0.251 % to 0.179 %; nominal drift 18.4, 29.5, 36.9 ppm/C | the note on the output mirror spread |
-| 3 | npn array doubled to 32 and 256 units, rhigh widened to 4.7 um and resistors drawn from matched segments, R0h re-centred at 194.75 um on the extracted resistors | nominal drift 21.8, 36.6, 36.8 ppm/C; on CI's 20 samples 41.1, 56.0 and 74.3 ppm/C worst; on two more draws up to 48.6, 63.9 and 81.0 ppm/C | the notes on the second centring and on the three draws |
+| 3 | npn array doubled to 32 and 256 units, rhigh widened to 4.7 um and resistors drawn from matched segments, R0h re-centred at 194.75 um on the extracted resistors | nominal drift 21.8, 36.6, 36.8 ppm/C; on CI's 20 samples 41.8, 56.8 and 75.1 ppm/C worst; on two more draws up to 48.6, 63.9 and 81.0 ppm/C | the notes on the second centring and on the three draws |
 
 ## Analysis
 
@@ -19,4 +19,4 @@ The drift on a sample is its slope plus the bow that the curvature terms leave. 
 
 With a tilt of 33 to 35 ppm/C, even a slope sigma of 7 ppm/C (a 1,150-unit array) leaves about a third of the samples over 40 ppm/C at ss_cold and ff_hot. The model records put 473 of 1,000 samples over the row at ss_cold and 371 at ff_hot. At the res/hbt crossings the tilt alone is 96 to 100 ppm/C (see the note on the crossed corners).
 
-The DC trim sets Vref at 27 C and cannot remove a slope. The cure that this architecture leaves is a second trim, of the PTAT weight, set at a second temperature and stored in fuses, which the specification places in a later version. Both rows therefore stay listed with their best figures: 41.1, 56.0 and 74.3 ppm/C (drift_mismatch, CI's draw) and 95.8, 99.8, 65.0 and 67.5 ppm/C (crossing_drift).
+The DC trim sets Vref at 27 C and cannot remove a slope. The cure that this architecture leaves is a second trim, of the PTAT weight, set at a second temperature and stored in fuses, which the specification places in a later version. Both rows therefore stay listed with their best figures: 41.8, 56.8 and 75.1 ppm/C (drift_mismatch, CI's draw) and 95.8, 99.8, 65.0 and 67.5 ppm/C (crossing_drift).

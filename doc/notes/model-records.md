@@ -13,7 +13,7 @@
 | k_mismatch | 0.149, 0.190 and 0.113 % at 27 C referred | mirror bench, 20 samples at tt, ss_cold and ff_hot, error of I(M3)/(3 I(M1)) |
 | vos | 0.20 mV | mirror bench, 20 samples, va - vb at code 16 |
 | unit | 0.18, 0.22 and 0.15 % | mirror bench, 20 samples, trim unit current over M1 |
-| comparator | 0.075, 0.091 and 0.164 mV | comparator bench, 20 samples, row comp_residual |
+| comparator | 0.072, 0.091 and 0.167 mV | comparator bench, 20 samples, row comp_residual |
 
 Every sample draws all twelve; `-only NAMES` keeps the others at nominal.
 
@@ -30,9 +30,9 @@ Every sample draws all twelve; `-only NAMES` keeps the others at nominal.
 | drift, mean | 25.0 ppm/C | 39.4 ppm/C | 35.1 ppm/C |
 | drift, sigma | 9.7 ppm/C | 11.3 ppm/C | 15.0 ppm/C |
 | drift, worst | 69.9 ppm/C | 75.6 ppm/C | 85.8 ppm/C |
-| samples over the 40 ppm/C row | 81 | 473 | 371 |
+| samples over the 40 ppm/C row | 82 | 473 | 371 |
 | slope, mean and sigma | -21.3, 14.8 ppm/C | -37.5, 14.4 ppm/C | +29.5, 15.7 ppm/C |
-| abs(va - vb) at the code found, sigma and worst | 0.088, 0.30 mV | 0.098, 0.38 mV | 0.18, 0.70 mV |
+| abs(va - vb) at the code found, sigma and worst | 0.086, 0.30 mV | 0.098, 0.38 mV | 0.18, 0.70 mV |
 | codes found | 11 to 20 | 10 to 21 | 10 to 22 |
 
 The failures are kept as they came. Two samples at ff_hot end over the 2 % row, where the corner's mean of +0.86 % leaves 1.14 % for mismatch. The drift row fails on about half of the samples at ss_cold and ff_hot, because the corner tilts the slope by -37 and +30 ppm/C on average and mismatch adds about 15 ppm/C of slope sigma; the trim sets the value at 27 C and leaves the slope. Both agree with the transistor runs: CI's 20 samples give 49, 63 and 76 ppm/C worst drift on the schematic (rows drift_mismatch), and the trimmed Vref sigma over the three transistor draws of 20 samples was 0.33 % to 0.43 % with mean slopes of -35 and +33 ppm/C at ss_cold and ff_hot (see the note on the three draws).
@@ -45,7 +45,7 @@ The failures are kept as they came. Two samples at ff_hot end over the 2 % row, 
 | resistors | 0.132 / 0.128 / 0.131 % | 2.6 / 2.6 / 2.8 ppm/C |
 | mirror ratio | 0.147 / 0.142 / 0.145 % | 4.9 / 4.8 / 4.8 ppm/C |
 | clamp offset and trim unit | 0.028 / 0.026 / 0.031 % | 1.3 / 1.3 / 1.3 ppm/C |
-| comparator | 0.051 / 0.057 / 0.106 % | 1.1 / 1.2 / 2.3 ppm/C |
+| comparator | 0.051 / 0.057 / 0.107 % | 1.1 / 1.2 / 2.3 ppm/C |
 
 The npn array carries most of both spreads; its slope sigma alone is about 14 ppm/C, against the 40 ppm/C row less a corner tilt of up to 37 ppm/C. The comparator term grows at ff_hot, where its offset sigma is twice that of the other corners.
 
