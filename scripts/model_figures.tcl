@@ -1,0 +1,55 @@
+# Figures of the Verilog-A model's equations at each corner, for the model column of the README
+# Usage: tclsh scripts/model_figures.tcl ?PARAMS_FOLDER?  (default build/model, written by make model)
+# The equations are those of tcl/model.tcl, which the model records check against ngspice.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl records.tcl]
+source [file join $root tcl measure.tcl]
+
+set folder [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build model]}]
+
+# Corner temperature and supply from the limits file
+set channel [open [file join $root signoff pawgap.limits.toml]]
+set text [read $channel]
+close $channel
+set corners {}
+foreach block [regexp -all -inline {\[\[corner\]\][^\[]*} $text] {
+    if {[regexp -line {^\s*name\s*=\s*"([^"]+)"} $block -> name]
+        && [regexp -line {^\s*temp\s*=\s*(\S+)} $block -> temp]
+        && [regexp -line {^\s*vdd\s*=\s*(\S+)} $block -> vdd]} {
+        lappend corners $name $temp $vdd
+    }
+}
+if {[llength $corners] == 0} {
+    puts stderr "model_figures: no corners in the limits file"
+    exit 1
+}
+
+set temperatures {}
+for {set t -40} {$t <= 105} {incr t 5} {
+    lappend temperatures $t
+}
+puts "corner,vref_err_pct,drift_ppm,line_mv,code"
+foreach {corner temp vdd} $corners {
+    set path [file join $folder $corner.params]
+    if {[catch {model::read_parameters $path} parameters]} {
+        puts stderr "model_figures: $parameters (make model CORNER=$corner)"
+        exit 1
+    }
+
+    # Calibrate at the corner's temperature with an ideal comparator, as the start-up does
+    set code [records::search [records::clamp_offsets $parameters $temp] 0.0]
+    set error [expr {abs([model::vref $parameters $temp $vdd $code] - 1.0) * 100.0}]
+
+    # Drift at 3.3 V after a calibration at the corner's temperature, as the drift bench does
+    set sweep [lmap t $temperatures {model::vref $parameters $t 3.3 $code}]
+    set drift [measure::box_drift $temperatures $sweep]
+
+    # Line regulation over 2.4 V to 3.6 V at codes 0, 16 and 31
+    set line 0.0
+    foreach c {0 16 31} {
+        set change [expr {abs([model::vref $parameters $temp 3.6 $c] - [model::vref $parameters $temp 2.4 $c]) * 1e3}]
+        set line [expr {max($line, $change)}]
+    }
+    puts [format "%s,%.4f,%.3f,%.4f,%d" $corner $error $drift $line $code]
+}

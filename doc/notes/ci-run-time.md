@@ -16,3 +16,14 @@ The same runs with both solvers gave the same figures to every printed digit:
 | `signoff sim signoff/pawgap.toml startup --corner tt` (nominal and 3 samples) | 12.9 CPU min | 9.0 CPU min |
 
 ngspice runs no noise analysis with KLU, so the resistor bench (restc) switches back to the Sparse solver with `option sparse` at the start of its control block.
+
+## With every bench in place
+
+With the noise, comparator-noise and gate-level benches, the mismatch rows at three corners and the drawn blocks at the crossings, the whole `.ci/run` on a clean clone took 31 min 19 s on 8 cores (212 CPU minutes), over the 30 minutes allowed. The whole reference alone took 27 min for its rows and 3 min 10 s for its planted faults, which run after the rows; the fault on R0's rsil share re-runs the model bench, whose five core sweeps ran one after another for about 2 minutes a corner.
+
+Two changes, neither of which removes a run:
+
+- The model bench writes one deck a code and runs the five core sweeps and the supply sweep side by side, one single-threaded ngspice each (`bench::run_parallel`). The fitted parameters and model_agreement are identical to the digit.
+- `make test` starts the Tcl tests, the rule script and its tests, and the four block sign-offs beside the whole reference and its crossings, instead of before them, and prints each log after all have ended.
+
+The next CI run on a clean clone took 29 min 38 s (218 CPU minutes; the comparator bench now ramps and runs 45 % longer), with the planted faults down to 113 s. The margin is small: the CPU time is close to eight cores times the run, so a further whole-circuit transient at three corners would push it over again.
