@@ -140,7 +140,8 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - The npn array is twice as large. The slope from mismatch is 13 to 21 ppm/C one sigma, on
        top of the tilt that the resistor corners leave, so only a slope trim closes it.
      - Trim bench, drift and slope of each of 20 samples after the search, row drift_mismatch
-       (40 ppm/C) at every corner: 41.1, 56.0 and 74.3 ppm/C on CI's draw (extracted).
+       (40 ppm/C) at every corner: 41.8, 56.8 and 75.1 ppm/C on CI's draw (extracted); 1,000
+       model samples in ``make model-records``.
      - open, listed
 
 Findings from the review of the first landing and of the revised plan:
@@ -169,7 +170,8 @@ Findings from the review of the first landing and of the revised plan:
    * - 16
      - Drift after the search on mismatch samples reaches 73 ppm/C.
      - high
-     - Larger npn array. The remaining slope needs a slope trim.
+     - Larger npn array. The remaining slope needs a slope trim (three attempts and the analysis
+       in the note on the drift on mismatch samples).
      - Row drift_mismatch, 20 samples at every corner.
      - open, listed
    * - 17
@@ -177,7 +179,9 @@ Findings from the review of the first landing and of the revised plan:
        and at ff, 105 C, 2.4 V the clamp ended 0.49 mV off.
      - high
      - The ss, -40 C, 3.6 V start-up now runs (0.93 % and 0.011 mV). The ff, 105 C, 2.4 V case
-       still ends 0.49 mV off because the comparator decides 0.34 to 0.49 mV high there.
+       still ends 0.49 mV off because the comparator decides 0.34 to 0.49 mV high there; five
+       attempts at the preamplifier's bias are recorded in the note on the preamplifier bias.
+       The block rows of the four drawn blocks hold at all six crossings.
      - ``signoff/pawgap_crossings.toml``: rows crossing_function, crossing_clamp and
        crossing_loop_pf_gain, and the crossings note.
      - one case mended, one listed
