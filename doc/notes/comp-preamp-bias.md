@@ -36,7 +36,7 @@ Attempt 4 mends the two supply cases, because its tail no longer falls with the 
 
 ## What is left
 
-A tail that holds over the battery and still gives 5 uA at 105 C needs loads whose drop does not grow with the current, for example a diode-connected or cascoded load in place of RL1 and RL2, so that the input pair keeps its headroom at the low common mode of 105 C. That is a new preamplifier, not a resize, and it is not built. crossing_clamp, clamp_after_cal_mismatch and slowramp_clamp stay listed.
+The preamplifier's gain is the drop across a load over n VT, and the load RL is rhigh. With the tail from the resistor string, I = (vdd - VSG)/RB with RB also rhigh, so the drop is (RL/RB)(vdd - VSG): it follows neither the sheet nor the temperature, but falls with the battery. With the tail from pg, I follows the core current, which the sheet and the temperature move little, so the drop follows RL: it falls by about a fifth from 27 C to 105 C (rhigh at -2300 ppm/K) and again at the fast sheet, which is why attempt 4 loses gain at ff_hot and attempt 5, sized for ff_hot, drives the input pair out of saturation at tt (operating points from the comparator bench at ff_hot: drains at 0.77 V with the string, 0.49 V with attempt 4 and 0.73 V with attempt 5, tail at 0.92 V to 0.94 V). A tail that holds the drop over all three needs a current of V/R in rhigh with V taken from a voltage that does not follow the battery, such as the core's clamp voltage or Vref, which means a small V-to-I stage in the preamplifier. That is a new preamplifier, not a resize, and it is not built. crossing_clamp, clamp_after_cal_mismatch and slowramp_clamp stay listed.
 
 ## Comparator bench
 
