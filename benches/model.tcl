@@ -298,14 +298,7 @@ set osdi [file join $folder pawgap.osdi]
 if {[catch {exec openvaf [file join $root model pawgap.va] -o $osdi 2>@1} message]} {
     fail "openvaf failed: $message"
 }
-set card ".model pawgap_fit pawgap"
-dict for {name value} $parameters {
-    if {$name in {q1_units q2_units trim_units}} {
-        append card " $name=[expr {int($value)}]"
-    } else {
-        append card [format " %s=%.10g" $name $value]
-    }
-}
+set card [model::card pawgap_fit $parameters 10]
 set deck "* pawgap model at every code\n$card\nVvdd vdd 0 $vdd\n"
 set vectors {}
 foreach code [concat $fit_codes $held_codes] {

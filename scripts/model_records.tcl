@@ -88,17 +88,6 @@ for {set t -40} {$t <= 105} {incr t 5} {
     lappend temperatures $t
 }
 
-proc format_card {name parameters} {
-    set card ".model $name pawgap"
-    dict for {key value} $parameters {
-        if {$key in {q1_units q2_units trim_units}} {
-            append card " $key=[expr {int($value)}]"
-        } else {
-            append card [format " %s=%.12g" $key $value]
-        }
-    }
-    return $card
-}
 
 proc vector {plot name} {
     set vectors [dict get $plot vectors]
@@ -148,7 +137,7 @@ foreach corner $corners {
     set sample 0
     foreach record $drawn {
         incr sample
-        append deck [format_card sample$sample [dict get $record parameters]] "\n"
+        append deck [model::card sample$sample [dict get $record parameters] 12] "\n"
         append deck "Ntrimmed$sample trimmed$sample vdd 0 sample$sample code=[dict get $record code]\n"
         append deck "Rtrimmed$sample trimmed$sample 0 $load\n"
         append deck "Nraw$sample raw$sample vdd 0 sample$sample code=16\n"

@@ -361,6 +361,19 @@ proc model::write_parameters {path parameters header} {
     close $channel
 }
 
+# .model card of the compiled model for a parameter dict; counts go in as integers
+proc model::card {name parameters {digits 10}} {
+    set card ".model $name pawgap"
+    dict for {key value} $parameters {
+        if {$key in {q1_units q2_units trim_units}} {
+            append card " $key=[expr {int($value)}]"
+        } else {
+            append card [format " %s=%.${digits}g" $key $value]
+        }
+    }
+    return $card
+}
+
 proc model::read_parameters {path} {
     if {![file readable $path]} {
         error "read_parameters: $path: missing"
