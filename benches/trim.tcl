@@ -123,10 +123,13 @@ set raw_error [expr {abs($vref - 1.0) * 100.0}]
 progress [format "code 16: va - vb = %.4f mV, vref = %.5f V" [expr {($va - $vb) * 1e3}] $vref]
 
 # Search from the top bit: a bit is kept while va stays above vb
+# The trial of bit 4 is code 16, the point just solved, so it is not solved again.
 set code 0
 foreach bit {4 3 2 1 0} {
-    set_bit $bit $high
-    lassign [solve] va vb vref
+    if {$bit != 4} {
+        set_bit $bit $high
+        lassign [solve] va vb vref
+    }
     set keep [expr {$va > $vb}]
     progress [format "bit %d: va - vb = %.4f mV, %s" $bit [expr {($va - $vb) * 1e3}] [expr {$keep ? "kept" : "cleared"}]]
     if {$keep} {
@@ -136,8 +139,10 @@ foreach bit {4 3 2 1 0} {
     }
 }
 
-# Read the trimmed point
-lassign [solve] va vb vref
+# Read the trimmed point, which the last trial already solved when it kept bit 0
+if {!$keep} {
+    lassign [solve] va vb vref
+}
 set error [expr {abs($vref - 1.0) * 100.0}]
 
 # Sweep temperature with the code held

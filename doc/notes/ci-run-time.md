@@ -26,4 +26,8 @@ Two changes, neither of which removes a run:
 - The model bench writes one deck a code and runs the five core sweeps and the supply sweep side by side, one single-threaded ngspice each (`bench::run_parallel`). The fitted parameters and model_agreement are identical to the digit.
 - `make test` starts the Tcl tests, the rule script and its tests, and the four block sign-offs beside the whole reference and its crossings, instead of before them, and prints each log after all have ended.
 
-The next CI run on a clean clone took 29 min 38 s (218 CPU minutes; the comparator bench now ramps and runs 45 % longer), with the planted faults down to 113 s. A second clean-clone run, of commit fce6672, took 28 min 45 s (209 CPU minutes) with the same figures. The margin is small: the CPU time is close to eight cores times the run, so a further whole-circuit transient at three corners would push it over again.
+The next CI run on a clean clone took 29 min 38 s (218 CPU minutes; the comparator bench now ramps and runs 45 % longer), with the planted faults down to 113 s. A second clean-clone run, of commit fce6672, took 28 min 45 s (209 CPU minutes) and a third, of 631015f, 29 min 58 s (220 CPU minutes), with the same figures. The spread between runs alone is over a minute.
+
+The trim search then stopped solving two points twice: the trial of bit 4 is code 16, which the untrimmed point has just solved, and the trimmed point is the last trial's when that trial kept bit 0. Each operating point from scratch costs about 3.3 s, a seventh of a trim sample. At tt all 61 values of the trim bench came out identical to CI's (`signoff sim signoff/pawgap.toml trim --corner tt`).
+
+The margin stays small: the CPU time is close to eight cores times the run, so a further whole-circuit transient at three corners would push it over again.
