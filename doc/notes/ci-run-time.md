@@ -28,6 +28,6 @@ Two changes, neither of which removes a run:
 
 The next CI run on a clean clone took 29 min 38 s (218 CPU minutes; the comparator bench now ramps and runs 45 % longer), with the planted faults down to 113 s. A second clean-clone run, of commit fce6672, took 28 min 45 s (209 CPU minutes) and a third, of 631015f, 29 min 58 s (220 CPU minutes), with the same figures. The spread between runs alone is over a minute.
 
-The trim search then stopped solving two points twice: the trial of bit 4 is code 16, which the untrimmed point has just solved, and the trimmed point is the last trial's when that trial kept bit 0. Each operating point from scratch costs about 3.3 s, a seventh of a trim sample. At tt all 61 values of the trim bench came out identical to CI's (`signoff sim signoff/pawgap.toml trim --corner tt`). The next clean-clone run, of commit 8eda504, took 24 min 7 s (177 CPU minutes), and its datasheet came out identical, so every figure was the same.
+The trim search no longer solves two of its points twice: the trial of bit 4 is code 16, which the untrimmed point has just solved, and the trimmed point is the last trial's when that trial kept bit 0. Each operating point from scratch costs about 3.3 s, a seventh of a trim sample. At tt all 61 values of the trim bench came out identical to CI's (`signoff sim signoff/pawgap.toml trim --corner tt`). The next clean-clone run, of commit 8eda504, took 24 min 7 s (177 CPU minutes), and its datasheet came out identical, so every figure was the same.
 
 The margin is now about 6 minutes: the CPU time is close to eight cores times the run, so three more whole-circuit transients at three corners would use it up.
