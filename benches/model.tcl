@@ -201,7 +201,7 @@ foreach code [concat $fit_codes $held_codes] {
     lappend decks model_core_$code $deck
 }
 bench::progress model "simulating the core at codes [join [concat $fit_codes $held_codes] {, }], side by side"
-bench::run_parallel $folder $decks
+bench::run_parallel model_core $folder $decks
 
 # Mirror ratio and trim unit share from the device currents at code 16
 set path [file join $folder mirror.txt]

@@ -9,20 +9,17 @@ source [file join $root tcl measure.tcl]
 set folder [expr {[llength $argv] ? [lindex $argv 0] : [file join $root build model]}]
 
 # Corner temperature and supply from the limits file
-set channel [open [file join $root signoff pawgap.limits.toml]]
-set text [read $channel]
-close $channel
-set corners {}
-foreach block [regexp -all -inline {\[\[corner\]\][^\[]*} $text] {
-    if {[regexp -line {^\s*name\s*=\s*"([^"]+)"} $block -> name]
-        && [regexp -line {^\s*temp\s*=\s*(\S+)} $block -> temp]
-        && [regexp -line {^\s*vdd\s*=\s*(\S+)} $block -> vdd]} {
-        lappend corners $name $temp $vdd
-    }
-}
-if {[llength $corners] == 0} {
-    puts stderr "model_figures: no corners in the limits file"
+set limits [file join $root signoff pawgap.limits.toml]
+if {[catch {
+    set supplies [records::corner_supplies $limits]
+    set celsius [records::corner_field model_figures $limits temp temperature]
+} message]} {
+    puts stderr "model_figures: $message"
     exit 1
+}
+set corners {}
+dict for {name vdd} $supplies {
+    lappend corners $name [dict get $celsius $name] $vdd
 }
 
 set temperatures {}

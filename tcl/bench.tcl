@@ -61,19 +61,31 @@ proc bench::ngspice_error {lines} {
     return ""
 }
 
-# Run a deck in batch mode and return its output lines
-proc bench::run {name folder deck} {
+# Write a deck as NAME.sp in the folder and return its path
+proc bench::write_deck {folder name deck} {
     set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel $deck
     close $channel
+    return $path
+}
+
+# Lines of an ngspice log
+proc bench::read_log {log} {
+    set channel [open $log]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+# Run a deck in batch mode and return its output lines
+proc bench::run {name folder deck} {
+    set path [write_deck $folder $name $deck]
     set log [file join $folder $name.log]
     if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
         fail $name "ngspice failed: $message (see $log)"
     }
-    set channel [open $log]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [read_log $log]
     set error [ngspice_error $lines]
     if {$error ne ""} {
         fail $name "ngspice: $error (see $log)"
@@ -82,38 +94,31 @@ proc bench::run {name folder deck} {
 }
 
 # Run several independent decks at once, one single-threaded ngspice each, and
-# check every log as bench::run does. decks is a list of name and deck pairs.
-proc bench::run_parallel {folder decks} {
+# check every log as bench::run does. decks is a list of deck name and deck pairs;
+# a failure is reported under the bench's name.
+proc bench::run_parallel {name folder decks} {
     set running {}
-    foreach {name deck} $decks {
-        set path [file join $folder $name.sp]
-        set channel [open $path w]
-        puts $channel $deck
-        close $channel
-        set log [file join $folder $name.log]
+    foreach {deck_name deck} $decks {
+        set path [write_deck $folder $deck_name $deck]
+        set log [file join $folder $deck_name.log]
         # The shell writes ngspice's output to the log and hands back only its exit status
         set command [list sh -c {ngspice -b "$0" > "$1" 2>&1; echo "exit $?"} $path $log]
-        lappend running $name $log [open "|$command" r]
+        lappend running $deck_name $log [open "|$command" r]
     }
     set failed {}
-    foreach {name log pipe} $running {
+    foreach {deck_name log pipe} $running {
         set status [string trim [read $pipe]]
         if {[catch {close $pipe} message]} {
-            lappend failed "$name: ngspice could not be run: $message"
+            lappend failed "$deck_name: ngspice could not be run: $message"
         } elseif {$status ne "exit 0"} {
-            lappend failed "$name: ngspice failed with [expr {$status eq "" ? "no status" : $status}] (see $log)"
+            lappend failed "$deck_name: ngspice failed with [expr {$status eq "" ? "no status" : $status}] (see $log)"
         }
-    }
-    foreach {name log pipe} $running {
-        set channel [open $log]
-        set lines [split [read $channel] \n]
-        close $channel
-        set error [ngspice_error $lines]
+        set error [ngspice_error [read_log $log]]
         if {$error ne ""} {
-            lappend failed "$name: ngspice: $error (see $log)"
+            lappend failed "$deck_name: ngspice: $error (see $log)"
         }
     }
     if {[llength $failed]} {
-        fail [lindex $decks 0] [join $failed "; "]
+        fail $name [join $failed "; "]
     }
 }

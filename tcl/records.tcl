@@ -197,15 +197,16 @@ proc records::drifts {table names} {
     return $result
 }
 
-# Supply of each corner from the [[corner]] tables of a limits file
-proc records::corner_supplies {path} {
+# One field of each [[corner]] table of a limits file, as a dict of corner name and value;
+# caller and what name the field in the errors, and positive asks for a value above zero
+proc records::corner_field {caller path field what {positive 0}} {
     if {![file readable $path]} {
-        error "corner_supplies: $path: missing"
+        error "$caller: $path: missing"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    set supplies [dict create]
+    set values [dict create]
     foreach block [regexp -all -inline -indices {\[\[corner\]\]} $text] {
         set start [expr {[lindex $block 1] + 1}]
         set rest [string range $text $start end]
@@ -213,15 +214,21 @@ proc records::corner_supplies {path} {
             set rest [string range $rest 0 [lindex $end 0]]
         }
         if {![regexp -line {^\s*name\s*=\s*"([^"]+)"} $rest -> name]} {
-            error "corner_supplies: $path: a corner table has no name"
+            error "$caller: $path: a corner table has no name"
         }
-        if {![regexp -line {^\s*vdd\s*=\s*(\S+)\s*$} $rest -> vdd] || ![string is double -strict $vdd] || $vdd <= 0} {
-            error "corner_supplies: $path: corner $name has no supply"
+        if {![regexp -line "^\\s*$field\\s*=\\s*(\\S+)\\s*\$" $rest -> value] || ![string is double -strict $value]
+            || ($positive && $value <= 0)} {
+            error "$caller: $path: corner $name has no $what"
         }
-        dict set supplies $name $vdd
+        dict set values $name $value
     }
-    if {[dict size $supplies] == 0} {
-        error "corner_supplies: $path: no corner tables"
+    if {[dict size $values] == 0} {
+        error "$caller: $path: no corner tables"
     }
-    return $supplies
+    return $values
+}
+
+# Supply of each corner from the [[corner]] tables of a limits file
+proc records::corner_supplies {path} {
+    return [corner_field corner_supplies $path vdd supply 1]
 }
