@@ -24,13 +24,15 @@ Cvb vb 0 100f
 Vdifference difference 0 PWL(0 0 22u 0 22.25u -0.8m 42.25u 0.8m 62.25u -0.8m)
 Ehalf half 0 dvdd 0 0.5
 
-* drive the controls as the FSM does, through 1 kohm
-Ven en_source 0 PWL(0 0 2u 0 2.005u {dvdd} 62.5u {dvdd} 62.505u 0)
-Vaz az_source 0 PWL(0 0 18u 0 18.005u {dvdd} 22u {dvdd} 22.005u 0)
-Vstrobe strobe_source 0 PULSE(0 {dvdd} 22.5u 5n 5n 0.245u 0.5u 80)
-Ren en_source en 1k
-Raz az_source az 1k
-Rstrobe strobe_source strobe 1k
+* drive the controls as the FSM does, through the kit's buffer from 1 ns edges
+* With 5 ns edges through 1 kohm the strobe released the latch's resets slowly,
+* and ngspice stalled on va at some strobe edges in a few mismatch samples.
+Ven en_source 0 PWL(0 0 2u 0 2.001u {dvdd} 62.5u {dvdd} 62.501u 0)
+Vaz az_source 0 PWL(0 0 18u 0 18.001u {dvdd} 22u {dvdd} 22.001u 0)
+Vstrobe strobe_source 0 PULSE(0 {dvdd} 22.5u 1n 1n 0.249u 0.5u 80)
+Xen_buffer en en_source dvdd 0 sg13g2_buf_1
+Xaz_buffer az az_source dvdd 0 sg13g2_buf_1
+Xstrobe_buffer strobe strobe_source dvdd 0 sg13g2_buf_1
 
 Xdut va vb en az strobe comp vdd dvdd 0 pawgap_comp
 

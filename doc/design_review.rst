@@ -61,7 +61,7 @@ means that the run is not built yet; both stand in ``signoff/pending``.
        100 us late, ``vdip`` with a dip to 0.5 V after done that must give a second done, and
        ``droop`` with a 200 mV droop and a dip to 2.0 V in which nothing restarts. The FSM bench
        checks that no strobe or code change happens while ready is low.
-     - FSM bench, ``vdip``, ``droop`` (code and done) and ``dvddlate`` done, slow ramp open (see 13)
+     - done; dvddlate_current (22.3 uA at ff_hot against the project's 20 uA) listed
    * - 6
      - Without NMOS cascodes on the clamp pair, line and PSRR rest on gm5 ro5 alone.
      - high
@@ -107,7 +107,10 @@ means that the run is not built yet; both stand in ``signoff/pending``.
    * - 11
      - The latch offset is divided only by the preamp gain.
      - medium
-     - Latch offset 1.15 mV one sigma, preamp gain 11 to 15.
+     - Latch offset 1.15 mV one sigma, preamp gain 11 to 15. The latch's tail is now long and
+       narrow and its NMOS pair and resets larger, and both input gates sit behind equal switches
+       (notes on the latch offset and on the comparator input gates): 0.051 mV at tt and
+       0.075 mV at ff_hot one sigma.
      - ``comp`` bench, row comp_residual, 20 samples at tt.
      - done
    * - 12
@@ -129,10 +132,11 @@ means that the run is not built yet; both stand in ``signoff/pending``.
        no working reference. The slow-ramp bench found that at ff_hot the detector asserted at
        0.78 V through leakage while the core was off, so ready now also needs a copy of the core
        current to win against a leaker. The stack threshold still falls to 1.82 V at ff_hot,
-       where the comparator loses accuracy.
+       where the comparator lost accuracy until both its input gates sat behind equal switches
+       (note on the comparator input gates); the slow ramp now ends 0.18 mV off at ff_hot.
      - ``slowramp`` bench (dvdd first, reset released early, 1 ms battery ramp): rows
        slowramp_function, slowramp_clamp and the reported vdd at done.
-     - open, listed
+     - done
    * - 14
      - The drift budget leaves out npn mismatch, about 12 ppm/C per sigma, which no clamp trim
        removes.
@@ -178,13 +182,14 @@ Findings from the review of the first landing and of the revised plan:
      - The res and hbt crossings reach 85 and 100 ppm/C, startup at ss, -40 C, 3.6 V stopped,
        and at ff, 105 C, 2.4 V the clamp ended 0.49 mV off.
      - high
-     - The ss, -40 C, 3.6 V start-up now runs (0.93 % and 0.011 mV). The ff, 105 C, 2.4 V case
-       still ends 0.49 mV off because the comparator decides 0.34 to 0.49 mV high there; five
-       attempts at the preamplifier's bias are recorded in the note on the preamplifier bias.
-       The block rows of the four drawn blocks hold at all six crossings.
+     - The ss, -40 C, 3.6 V start-up now runs (0.93 % and 0.011 mV). At ff, 105 C, 2.4 V the
+       comparator decided 0.34 to 0.49 mV high, because the strobe's kick reached only one input
+       gate; with equal switches on both gates it ends on code 16 with 0.005 mV (note on the
+       comparator input gates). The block rows of the four drawn blocks hold at all six
+       crossings. The drift at the res and hbt crossings stays listed.
      - ``signoff/pawgap_crossings.toml``: rows crossing_function, crossing_clamp and
        crossing_loop_pf_gain, and the crossings note.
-     - one case mended, one listed
+     - both cases mended, the drift listed
    * - 18
      - The dip to 2.0 V never dropped ready at tt and ff_hot, so its recalibration rows repeated
        the first calibration.

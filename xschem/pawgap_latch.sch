@@ -24,11 +24,12 @@ C {lab_pin.sym} -280 -75 0 1 {name=l7 sig_type=std_logic lab=strobe_b}
 N -280 180 -280 700 {lab=vss}
 T {strobe inverter, sized for} -420 -800 0 0 0.2 0.2 {}
 T {the tail and four resets} -420 -775 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MT l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -600 0 0 {name=l8 sig_type=std_logic lab=strobe_b}
 N 620 -600 710 -600 {lab=dvdd}
 C {lab_pin.sym} 710 -600 0 1 {name=l9 sig_type=std_logic lab=dvdd}
-T {tail switch} 770 -650 0 0 0.2 0.2 {}
+T {tail switch, long and narrow: a slow tail lets} 770 -675 0 0 0.2 0.2 {}
+T {the input pair integrate before regeneration} 770 -650 0 0 0.2 0.2 {}
 N 620 -700 620 -630 {lab=dvdd}
 N 620 -570 620 -500 {lab=tail}
 N 420 -500 820 -500 {lab=tail}
@@ -41,7 +42,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 400 -150 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=
 C {lab_pin.sym} 380 -150 0 0 {name=l13 sig_type=std_logic lab=out_2}
 N 420 -150 510 -150 {lab=dvdd}
 C {lab_pin.sym} 510 -150 0 1 {name=l14 sig_type=std_logic lab=dvdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=M5 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=M5 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 150 0 0 {name=l15 sig_type=std_logic lab=out_2}
 N 420 150 510 150 {lab=vss}
 C {lab_pin.sym} 510 150 0 1 {name=l16 sig_type=std_logic lab=vss}
@@ -53,14 +54,14 @@ N 420 -120 420 0 {lab=out_1}
 N 420 0 420 120 {lab=out_1}
 C {lab_pin.sym} 420 0 0 1 {name=l18 sig_type=std_logic lab=out_1}
 N 420 180 420 700 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 50 0 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 50 0 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 30 0 0 0 {name=l19 sig_type=std_logic lab=strobe_b}
 N 70 0 160 0 {lab=vss}
 C {lab_pin.sym} 160 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 N 70 -30 70 -275 {lab=node_1}
 N 70 -275 420 -275 {lab=node_1}
 N 70 30 70 700 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 250 0 0 {name=l21 sig_type=std_logic lab=strobe_b}
 N 320 250 410 250 {lab=vss}
 C {lab_pin.sym} 410 250 0 1 {name=l22 sig_type=std_logic lab=vss}
@@ -75,7 +76,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=
 C {lab_pin.sym} 780 -150 0 0 {name=l25 sig_type=std_logic lab=out_1}
 N 820 -150 910 -150 {lab=dvdd}
 C {lab_pin.sym} 910 -150 0 1 {name=l26 sig_type=std_logic lab=dvdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 150 0 0 {name=M6 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 150 0 0 {name=M6 l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 150 0 0 {name=l27 sig_type=std_logic lab=out_1}
 N 820 150 910 150 {lab=vss}
 C {lab_pin.sym} 910 150 0 1 {name=l28 sig_type=std_logic lab=vss}
@@ -87,14 +88,14 @@ N 820 -120 820 0 {lab=out_2}
 N 820 0 820 120 {lab=out_2}
 C {lab_pin.sym} 820 0 0 1 {name=l30 sig_type=std_logic lab=out_2}
 N 820 180 820 700 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 0 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 0 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1130 0 0 0 {name=l31 sig_type=std_logic lab=strobe_b}
 N 1170 0 1260 0 {lab=vss}
 C {lab_pin.sym} 1260 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 N 1170 -30 1170 -275 {lab=node_2}
 N 1170 -275 820 -275 {lab=node_2}
 N 1170 30 1170 700 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 250 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 250 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 930 250 0 0 {name=l33 sig_type=std_logic lab=strobe_b}
 N 970 250 1060 250 {lab=vss}
 C {lab_pin.sym} 1060 250 0 1 {name=l34 sig_type=std_logic lab=vss}
@@ -103,10 +104,10 @@ N 970 0 820 0 {lab=out_2}
 N 970 280 970 700 {lab=vss}
 T {input pair 16 um2 each,} 1300 -450 0 0 0.2 0.2 {}
 T {0.8 mV one sigma} 1300 -425 0 0 0.2 0.2 {}
-T {regeneration pairs 1 and 4 um2,} 1300 -200 0 0 0.2 0.2 {}
-T {about 0.6 mV at the input} 1300 -175 0 0 0.2 0.2 {}
-T {minimum resets to vss} 1300 350 0 0 0.2 0.2 {}
-T {while strobe is low} 1300 375 0 0 0.2 0.2 {}
+T {regeneration pairs 1 and 16 um2: the NMOS pair} 1300 -200 0 0 0.2 0.2 {}
+T {carried most of the latch offset at 4 um2} 1300 -175 0 0 0.2 0.2 {}
+T {resets to vss while strobe is low, 0.5 um2:} 1300 350 0 0 0.2 0.2 {}
+T {minimum ones release the two sides unevenly} 1300 375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MV1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -300 0 0 {name=l35 sig_type=std_logic lab=out_1}
 N 1520 -300 1610 -300 {lab=dvdd}

@@ -27,6 +27,26 @@ N -540 180 -540 260 {lab=in}
 C {lab_pin.sym} -540 260 0 1 {name=l10 sig_type=std_logic lab=in}
 T {minimum input switches, to} -640 -520 0 0 0.2 0.2 {}
 T {keep charge off va and vb} -640 -495 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -260 -300 0 0 {name=MS3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -300 0 0 {name=l52 sig_type=std_logic lab=az_b}
+N -240 -300 -150 -300 {lab=vss}
+C {lab_pin.sym} -150 -300 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -260 150 0 0 {name=MS4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 150 0 0 {name=l54 sig_type=std_logic lab=az}
+N -240 150 -150 150 {lab=vss}
+C {lab_pin.sym} -150 150 0 1 {name=l55 sig_type=std_logic lab=vss}
+N -240 -330 -240 -400 {lab=vb}
+C {lab_pin.sym} -240 -400 0 1 {name=l56 sig_type=std_logic lab=vb}
+N -240 120 -240 50 {lab=vb}
+C {lab_pin.sym} -240 50 0 1 {name=l57 sig_type=std_logic lab=vb}
+N -240 -270 -240 -120 {lab=inb}
+C {lab_pin.sym} -240 -120 0 1 {name=l58 sig_type=std_logic lab=inb}
+N -240 180 -240 260 {lab=inb}
+C {lab_pin.sym} -240 260 0 1 {name=l59 sig_type=std_logic lab=inb}
+T {copies of MS1 and MS2 on vb:} -340 -545 0 0 0.2 0.2 {}
+T {both gates behind equal switches,} -340 -520 0 0 0.2 0.2 {}
+T {so the kick of the strobe} -340 -495 0 0 0.2 0.2 {}
+T {stays common mode} -340 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -560 0 0 {name=MB1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 20 -560 110 -560 {lab=vdd}
 C {lab_pin.sym} 110 -560 0 1 {name=l11 sig_type=std_logic lab=vdd}
@@ -79,7 +99,7 @@ C {lab_pin.sym} 780 -300 0 0 {name=l22 sig_type=std_logic lab=in}
 N 820 -300 910 -300 {lab=tail}
 C {lab_pin.sym} 910 -300 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -300 0 0 {name=M2 l=1u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -300 0 0 {name=l24 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1180 -300 0 0 {name=l24 sig_type=std_logic lab=inb}
 N 1220 -300 1310 -300 {lab=tail}
 C {lab_pin.sym} 1310 -300 0 1 {name=l25 sig_type=std_logic lab=tail}
 T {input pair, wide for weak inversion} 1370 -300 0 0 0.2 0.2 {}

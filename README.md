@@ -210,8 +210,8 @@ pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VB
 
 - The drift after calibration on mismatch samples reaches 75 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples (`make model-records`) 82, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
 - A threshold offset of M5 that the search cancels at 27 C still moves the drift by about 5 ppm/C per mV, because the trim step follows gm5. A resistor in each clamp source would make the step flat.
-- The raw ready threshold sits 0.05 V to 0.2 V below the supply at which the core regulates, so a search on a slow battery ramp at ff_hot ends off in va - vb.
-- The preamplifier's bias follows the battery. At ff, 105 C and 2.4 V the comparator decides about 0.4 mV high in the whole circuit, so the clamp ends 0.49 mV off, and one of three mismatch samples at ff_hot ends 0.39 mV off. A tail copied from the core's mirror gate met both rows in its own runs but doubled the comparator's offset sigma at ff_hot, so it was not kept (see the note on the preamplifier bias).
+- The raw ready threshold sits 0.05 V to 0.2 V below the supply at which the core regulates, so on a slow battery ramp at ff_hot the search runs at about 1.86 V, where the core has not quite settled; the clamp still ends within its row there.
+- The preamplifier's bias follows the battery, so its gain falls at low battery. The comparator's offset after auto-zero is 0.075 mV one sigma at ff_hot against 0.051 mV at tt (comparator bench, 20 samples of CI's draw).
 - The core rejects the supply by only 27 dB at 100 kHz, so a 200 mV droop with 1 us edges moves Vref by about 0.7 % for a few microseconds.
 - Vref peaks well above 1 V during the first microseconds of a start-up (reported by row startup_peak; 2.66 V at ss, -40 C, 3.6 V).
 - With the logic supply off, the battery current at ff_hot is the core's own 21.9 uA, over the project's 20 uA row at that corner; the specification bounds the supply current at tt only.

@@ -16,3 +16,9 @@ The bench now ramps va - vb from -0.8 mV to +0.8 mV and back by 0.04 mV a strobe
 | ff_hot, 20 samples | 0.169 mV | 0.167 mV |
 
 The ramp runs 65.5 us against 45 us for the servo.
+
+## Strobe through the kit's buffer
+
+With the symmetric input gates (see the note on the comparator input gates) the ramp stalled with "timestep too small" on va, 2 ns after a falling strobe edge, on 2 of 20 samples at tt, and with the latch's slower tail and larger resets (see the note on the latch offset) on 3 of 20 samples at ss_cold, 2 ns after a falling edge or 28 ns after a rising one (`signoff sim signoff/pawgap.toml comp --corner tt` and `--corner ss_cold`). The bench drove the strobe through 1 kohm from 5 ns edges, so the strobe inverter released the latch's resets slowly; in the whole circuit the FSM drives strobe, az and en through the kit's sg13g2_buf_1. The bench now does the same, from 1 ns edges. The three stalled samples at ss_cold then completed, and on CI's draw 20 of 20 complete at tt and at ff_hot. One other sample at ss_cold (sample 2, 27 ns after a rising edge) still stalls; a 2 ns step limit, the trapezoidal method, gmin of 1e-13, reltol of 3e-5 or 300 fF on va and vb each lets that sample through, but none was tried on the other samples, and no row runs mismatch samples of this bench at ss_cold, so none is set.
+
+The edge also moves the threshold of a sample: the three samples above read +0.20, +0.10 and +0.12 mV with 100 Gohm node shunts (rshunt, which also let them through but adds about 1.5 nA to the powered-down current) and the 1 kohm strobe, and -0.12, -0.04 and -0.12 mV through the buffer, because a slow edge releases the latch's resets one after the other. The buffer is what the whole circuit has.

@@ -31,3 +31,7 @@ The comparator bench at ff_hot with the supply set to 2.4 V (`signoff sim signof
 ## Bias from the core
 
 The first candidate was tried in five variants (see the note on the preamplifier bias). A 10 um by 2 um copy of M1 on the core's mirror gate ends the search at ff_hot_low on code 14 with 0.327 mV, and the worst of the three mismatch samples at ff_hot then reads 0.190 mV, but it halves the tail at 3.6 V and 105 C and doubles the comparator's offset sigma there (0.167 mV to 0.362 mV), so it was not kept. The load on comp was not changed.
+
+## Cause found
+
+The part that appeared only in the whole circuit was the kick of the strobe, turned differential by the unequal nodes at the two input gates: M1's gate sat behind an input switch, M2's gate on the core's node vb. Copies of the input switches on vb removed it (the crossing ff_hot_low then ends on code 16 with 0.005 mV), and a slower latch tail with a larger NMOS regeneration pair and larger resets brought the comparator's offset sigma at ff_hot from 0.167 mV to 0.075 mV. See the notes on the comparator input gates and on the latch offset.

@@ -41,3 +41,7 @@ The preamplifier's gain is the drop across a load over n VT, and the load RL is 
 ## Comparator bench
 
 With the tail of attempts 2 to 4, the comparator bench's servo stopped with "timestep too small" on some samples, and the bench now ramps va - vb through the threshold instead (see the note on the comparator bench servo). The ff_hot figures above come from the ramp, run both on attempt 4 and on the kept preamplifier on 20 samples each (`signoff sim signoff/pawgap.toml comp --corner ff_hot`); on the kept preamplifier it gives 0.167 mV, against 0.169 mV from the servo.
+
+## Later
+
+The rows that these attempts aimed at were met without a new bias: most of the offset that grew at low battery was the kick of the strobe, turned differential by the unequal input gates, and the rest came from the latch's own mismatch (see the notes on the comparator input gates and on the latch offset). The preamplifier still takes its tail from MB1 and the resistor string, and its gain still falls with the battery.
