@@ -23,7 +23,7 @@ Min and max span every corner, supply and mismatch sample that the row of the si
 
 | Parameter | Min | Typ | Max | Unit | Limit | Sign-off label |
 |---|---|---|---|---|---|---|
-| Vref error after calibration | 0.4123 | 0.4123 | 1.175 | % | at most 2 | schematic |
+| Vref error after calibration | 0.4123 | 0.4123 | 1.068 | % | at most 2 | schematic |
 | Vref error after the search, 20 samples at 27 C | 0.02294 | 0.3917 | 1.76 | % | at most 2 | schematic |
 | Vref error at code 16, 20 samples at 27 C | 0.05526 | 0.4136 | 1.843 | % |  | schematic |
 | Temperature drift, -40 C to 105 C, box method | 21.77 | 21.77 | 36.79 | ppm/C | at most 40 | schematic |
@@ -33,17 +33,17 @@ Min and max span every corner, supply and mismatch sample that the row of the si
 | Supply current from vdd, calibrated | 15.13 | 15.13 | 15.13 | uA | at most 20 at tt | schematic |
 | Supply current from vdd and dvdd | 15.7 | 15.7 | 15.7 | uA | at most 20 at tt | schematic |
 | Calibration time | 70 | 70 | 70 | cycles | at most 100 | schematic |
-| Settling to 0.5 % | 46.91 | 46.91 | 48.95 | us | at most 150 | schematic |
-| abs(va - vb) after calibration | 0.009588 | 0.009588 | 0.1797 | mV | at most 0.35 | schematic |
+| Settling to 0.5 % | 25.58 | 46.91 | 47.25 | us | at most 150 | schematic |
+| abs(va - vb) after calibration | 0.0001707 | 0.009588 | 0.01865 | mV | at most 0.35 | schematic |
 | Core alone after a 1 ms ramp | 0.9905 | 0.9959 | 1.011 | V | 0.95 to 1.05 | schematic |
-| Highest Vref during start-up | 1.055 | 1.577 | 1.577 | V |  | schematic |
-| Comparator current, on | 1.428 | 3.377 | 6.204 | uA | at most 10 | schematic |
+| Highest Vref during start-up | 1.055 | 1.578 | 1.578 | V |  | schematic |
+| Comparator current, on | 1.428 | 3.379 | 6.246 | uA | at most 10 | schematic |
 | Output noise density at 1 kHz | 482.4 | 482.4 | 489.5 | nV/rtHz |  | schematic |
 | Output noise, 0.1 Hz to 10 Hz | 26.94 | 27.2 | 28.77 | uV rms |  | schematic |
 | Output noise, 10 Hz to 100 kHz | 116.1 | 119.9 | 124.6 | uV rms |  | schematic |
 | Vref excursion for a 200 mV supply step, 1 us edges | 6.205 | 7.597 | 9.24 | mV |  | schematic |
-| Comparator input noise of one decision (estimate) | 50.86 | 55.45 | 77.99 | uV rms |  | schematic |
-| Comparator noise over one trim LSB (estimate) | 0.4009 | 0.4009 | 0.4852 |  |  | schematic |
+| Comparator input noise of one decision (estimate) | 52.65 | 57.65 | 81.87 | uV rms |  | schematic |
+| Comparator noise over one trim LSB (estimate) | 0.4168 | 0.4168 | 0.5094 |  |  | schematic |
 
 The supply-current limit applies at tt. At ff_hot the core draws about 22 uA (`signoff sim signoff/pawgap.toml startup --corner ff_hot`, extracted core), because its PTAT current rises with temperature.
 

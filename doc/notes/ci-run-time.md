@@ -31,3 +31,7 @@ The next CI run on a clean clone took 29 min 38 s (218 CPU minutes; the comparat
 The trim search no longer solves two of its points twice: the trial of bit 4 is code 16, which the untrimmed point has just solved, and the trimmed point is the last trial's when that trial kept bit 0. Each operating point from scratch costs about 3.3 s, a seventh of a trim sample. At tt all 61 values of the trim bench came out identical to CI's (`signoff sim signoff/pawgap.toml trim --corner tt`). The next clean-clone run, of commit 8eda504, took 24 min 7 s (177 CPU minutes), and its datasheet came out identical, so every figure was the same.
 
 The margin is now about 6 minutes: the CPU time is close to eight cores times the run, so three more whole-circuit transients at three corners would use it up.
+
+## After the comparator change
+
+The symmetric input gates, the resized latch and the comparator bench's buffered controls made one whole-circuit start-up at tt take 94 s on one core instead of 84 s, and the comparator bench 30 s instead of about 22 s under CI's load. The clean-clone CI run of commit f47a7ac took 27 min 38 s (203 CPU minutes), against 24 min 22 s for fbb10fb; the whole reference's rows took 1554 s. The margin is now about 2 minutes.

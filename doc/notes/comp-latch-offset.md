@@ -51,3 +51,7 @@ Kept sizes, comparator bench with the strobe through the kit's buffer (see the n
 Whole circuit at ff_hot, three samples of CI's draw (`signoff sim signoff/pawgap.toml startup --corner ff_hot`): the worst abs(va - vb) after calibration is 0.280 mV (sample 3, which read 0.76 mV with the symmetric gates alone).
 
 The supply current of the comparator did not change (3.38 uA at tt, 6.25 uA at ff_hot, both supplies).
+
+## Speed
+
+The larger NMOS pair and resets load the latch's outputs, and the slow tail delays them. The slowest case is ss, -40 C, 3.6 V, where the latch input level follows the battery up to 0.67 V and leaves the input pair about 0.38 V of gate drive on a 1.08 V dvdd: the latch then resolves in 339 ns to 440 ns (a copy of the comparator bench with the FSM's 1 us strobe every 4 us, 80 decisions within 0.8 mV of the threshold), against the 1 us for which the FSM holds the strobe. The comparator bench itself strobes for 0.25 us and finds no threshold there (see the note on the crossed corners). One whole-circuit start-up at tt takes 94 s on one core against 84 s with the old sizes.

@@ -4,20 +4,23 @@ The three corners of the specification pair the slow MOS with the cold end, the 
 
 | Crossing | drift | line | headroom | coreup Vref, injector | loop gain (DC) | comparator offset | start-up error, clamp |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.6 V, wcs | 36.4 ppm/C | 0.158 mV | 165.0 mV | 0.9907 V, 0.0 nA | 0.104 | -0.027 mV | 0.93 %, 0.011 mV |
-| ff, 105 C, 2.4 V, bcs | 36.7 ppm/C | 0.186 mV | 91.3 mV | 1.0105 V, 0.0006 nA | 0.169 | +0.180 mV | 1.37 %, 0.489 mV |
-| tt, res wcs, hbt bcs | 95.8 ppm/C | 0.156 mV | 138.2 mV | 0.9755 V, 0.0 nA | 0.149 | +0.005 mV | |
-| tt, res bcs, hbt wcs | 99.8 ppm/C | 0.125 mV | 135.9 mV | 1.0230 V, 0.0 nA | 0.141 | -0.030 mV | |
-| ss, -40 C, 2.4 V, res bcs | 65.0 ppm/C | 0.135 mV | 48.0 mV | 1.0097 V, 0.0 nA | 0.099 | -0.019 mV | |
-| ff, 105 C, 3.6 V, res wcs | 67.5 ppm/C | 0.237 mV | 98.2 mV | 0.9754 V, 0.0009 nA | 0.196 | +0.021 mV | |
+| ss, -40 C, 3.6 V, wcs | 36.4 ppm/C | 0.158 mV | 165.0 mV | 0.9907 V, 0.0 nA | 0.104 | no value, see below | 0.93 %, 0.011 mV |
+| ff, 105 C, 2.4 V, bcs | 36.7 ppm/C | 0.186 mV | 91.3 mV | 1.0105 V, 0.0006 nA | 0.169 | +0.000 mV | 1.05 %, 0.005 mV |
+| tt, res wcs, hbt bcs | 95.8 ppm/C | 0.156 mV | 138.2 mV | 0.9755 V, 0.0 nA | 0.149 | -0.000 mV | |
+| tt, res bcs, hbt wcs | 99.8 ppm/C | 0.125 mV | 135.9 mV | 1.0230 V, 0.0 nA | 0.141 | +0.000 mV | |
+| ss, -40 C, 2.4 V, res bcs | 65.0 ppm/C | 0.135 mV | 48.0 mV | 1.0097 V, 0.0 nA | 0.099 | -0.000 mV | |
+| ff, 105 C, 3.6 V, res wcs | 67.5 ppm/C | 0.237 mV | 98.2 mV | 0.9754 V, 0.0009 nA | 0.196 | -0.000 mV | |
 
 The drift column repeats at 3.3 V whatever the crossing's supply, because the drift bench is held at 3.3 V. The loop gain column gives the DC deflection figure of the loop bench.
 
-Three cases miss a row of the core:
+The comparator column and the ff, 105 C, 2.4 V start-up were run again after the comparator's input gates were made symmetric and its latch resized (see the notes on the comparator input gates and on the latch offset): `signoff sim signoff/pawgap_crossings.toml comp --corner CROSSING`, nominal devices, and the start-ups of CI's run of commit f47a7ac. At ss, -40 C, 3.6 V the comparator bench finds no threshold: the latch input level, a tap of the preamplifier's bias string, follows the battery up to 0.67 V, so on a 1.08 V dvdd the latch's input pair has only about 0.38 V of gate drive, and the larger NMOS pair now takes 339 ns to 440 ns to resolve, longer than the bench's 0.25 us strobe. The FSM holds the strobe for one 1 us clock cycle; a copy of the bench with that strobe (1 us high every 4 us) resolves every one of its 80 decisions within 440 ns and gives an offset of 0.000 mV, and the whole-circuit start-up there ends 0.011 mV off.
+
+Two cases miss a row of the core:
 
 - The drift at the res and hbt crossings (96 and 100 ppm/C) and with the passives against the transistors (65 and 68 ppm/C). The resistor corner tilts the PTAT weight by itself, and only a slope trim, stored in fuses in a later version, can take it out. The cases are listed with their figures.
 - The headroom with ss MOS and res bcs at -40 C and 2.4 V, 48.0 mV against 50 mV. The lower sheet raises the branch current while the slow MOS need more gate voltage. The core still regulates there (line 0.135 mV). The case is listed.
-- The start-up at ff, 105 C, 2.4 V ends with the clamp 0.489 mV off (0.35 mV row). The search clears bit 4 at a true offset of +0.001 mV and bit 1 at +0.34 mV, so the comparator in the whole circuit decides 0.34 mV to 0.49 mV high there, against 0.18 mV on the comparator bench. The bias of the preamplifier comes from a resistor string on vdd, so at 2.4 V and 105 C its tail current and gain are lowest. The row crossing_clamp is kept and listed.
+
+The start-up at ff, 105 C, 2.4 V ended with the clamp 0.489 mV off (0.35 mV row) until the comparator's input gates were made symmetric: the strobe's kick reached only one input gate, so the comparator in the whole circuit decided 0.34 mV to 0.49 mV high there. It now ends on code 16 with 0.005 mV.
 
 The start-up at ss, -40 C, 3.6 V, which stopped with "timestep too small" in the first landing, now runs to the end with the clamp 0.011 mV off. It is kept as rows crossing_function and crossing_clamp. Note that Vref peaks at 2.77 V during that start-up, before the core settles, which the reported row startup_peak shows at the three corners of the specification.
 
