@@ -69,8 +69,9 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - ``headroom`` bench: VDS - VDSAT of every conducting device of the mirror, found by its nets
        in the schematic or the extraction, at 2.4 V, 3.3 V and 3.6 V at every corner, row
        core_headroom (50 mV). psrr and line at every corner. At the crossing of ss MOS with res
-       bcs the least margin is 48.0 mV (listed).
-     - done, one crossing listed
+       bcs the least margin was 48.0 mV on M5c; Rb1 and Rb2 are now 65 um (about 92 kohm) and it
+       is 68.2 mV, with 83.5 mV the least at the three corners.
+     - done
    * - 7
      - M3 against M1 reaches Vref one for one, and weak inversion makes the mismatch large.
      - high

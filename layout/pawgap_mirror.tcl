@@ -42,7 +42,9 @@ set mirror_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 35 l 14 nf 1 top
 set pcas_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 40 l 2 nf 1 topc 0 botc 1 {*}$opts]
 set clamp_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 25 l 10 nf 1 topc 0 botc 1 {*}$opts]
 set ncas_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 20 l 2 nf 1 topc 1 botc 0 {*}$opts]
-set res_cell [magic::gencell_makecell sg13g2::rhigh w 1 l 67.57 bar 0 guard 1 doports 0]
+# Rb1 and Rb2: 65 um of rhigh, about 92 kohm (see the schematic)
+set rb_l 65.0
+set res_cell [magic::gencell_makecell sg13g2::rhigh w 1 l $rb_l bar 0 guard 1 doports 0]
 load pawgap_mirror
 
 # PMOS columns: mirror finger above its cascode finger, right half mirrored
@@ -216,8 +218,10 @@ getcell $res_cell 90 child 0 0 parent ${res_x}um ${y_rb2}um
 identify XRb2
 
 # Guard rings of the resistors to the substrate ring
-rect m1 [expr {$nmos_right + 9.5}] -103.3 [expr {$res_x - 33.4}] -102.7
-rect m1 [expr {$res_x - 34.0}] -105.0 [expr {$res_x - 33.4}] -101.0
+# the ring's left side lies 0.385 um inside the resistor's half length
+set ring_x [expr {$res_x - $rb_l / 2 + 0.385}]
+rect m1 [expr {$nmos_right + 9.5}] -103.3 $ring_x -102.7
+rect m1 [expr {$ring_x - 0.6}] -105.0 $ring_x -101.0
 
 # Resistor heads: the near head on Metal2, the far head on Metal3 across the body
 proc head_stack {x y} {
@@ -227,8 +231,8 @@ proc head_stack {x y} {
     cut via3 $x [expr {$y + 1.0}]
 }
 foreach {y near far} [list $y_rb1 $trunk_pg $trunk_pc $y_rb2 $trunk_nc $trunk_ng] {
-    set near_head [expr {$res_x - 34.025}]
-    set far_head [expr {$res_x + 34.025}]
+    set near_head [expr {$res_x - $rb_l / 2 - 0.24}]
+    set far_head [expr {$res_x + $rb_l / 2 + 0.24}]
     rect m2 [expr {$near - 0.4}] [expr {$y - 0.3}] [expr {$near_head + 0.4}] [expr {$y + 0.3}]
     head_stack $near $y
     rect m2 [expr {$far_head - 0.4}] [expr {$y - 0.45}] [expr {$far_head + 0.4}] [expr {$y + 0.45}]

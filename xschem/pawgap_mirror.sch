@@ -9,8 +9,8 @@ T {980 um2 units keep M3/M1 near 0.18 % one sigma in weak inversion.} 180 -160 0
 T {W/L 5 holds VSG near 0.9 V at 2.7 uA.} 180 -135 0 0 0.2 0.2 {}
 T {W/L 40 puts VSG near threshold, so M1 to M3 stay above} 180 -15 0 0 0.2 0.2 {}
 T {VDSAT at ff_hot.} 180 5 0 0 0.2 0.2 {}
-T {About 96 kohm drops 0.27 V (0.2 V at ss_cold), the drain margin} 180 95 0 0 0.2 0.2 {}
-T {of M1, M2 and of M5, M6. More would cost headroom at ss_cold.} 180 115 0 0 0.2 0.2 {}
+T {About 92 kohm drops 0.26 V (0.19 V at ss_cold), the drain margin} 180 95 0 0 0.2 0.2 {}
+T {of M1, M2 and of M5, M6. More costs M5c at ss, -40 C with res bcs.} 180 115 0 0 0.2 0.2 {}
 T {W/L 40 leaves VDS of M5 and M6 above VDSAT.} 180 240 0 0 0.2 0.2 {}
 T {1000 um2 each holds the M5/M6 offset near 0.22 mV one sigma.} 180 390 0 0 0.2 0.2 {}
 T {output: three units of M1 and their cascodes} 1200 -300 0 0 0.3 0.3 {}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 1470 0 0 1 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M3cc l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=l15 lab=pc}
 C {lab_pin.sym} 1720 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 20 120 0 0 {name=Rb1 w=1e-6 l=67.57e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=96k}
-C {sg13g2_pr/rhigh.sym} 720 120 0 0 {name=Rb2 w=1e-6 l=67.57e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=96k}
+C {sg13g2_pr/rhigh.sym} 20 120 0 0 {name=Rb1 w=1e-6 l=65.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=92k}
+C {sg13g2_pr/rhigh.sym} 720 120 0 0 {name=Rb2 w=1e-6 l=65.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=92k}
 C {lab_pin.sym} 660 60 0 0 {name=l17 lab=nc}
 C {lab_pin.sym} 660 185 0 0 {name=l18 lab=ng}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M5c l=2u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

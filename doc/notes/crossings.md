@@ -4,21 +4,22 @@ The three corners of the specification pair the slow MOS with the cold end, the 
 
 | Crossing | drift | line | headroom | coreup Vref, injector | loop gain (DC) | comparator offset | start-up error, clamp |
 |---|---|---|---|---|---|---|---|
-| ss, -40 C, 3.6 V, wcs | 36.4 ppm/C | 0.158 mV | 165.0 mV | 0.9907 V, 0.0 nA | 0.104 | no value, see below | 0.93 %, 0.011 mV |
-| ff, 105 C, 2.4 V, bcs | 36.7 ppm/C | 0.186 mV | 91.3 mV | 1.0105 V, 0.0006 nA | 0.169 | +0.000 mV | 1.05 %, 0.005 mV |
-| tt, res wcs, hbt bcs | 95.8 ppm/C | 0.156 mV | 138.2 mV | 0.9755 V, 0.0 nA | 0.149 | -0.000 mV | |
-| tt, res bcs, hbt wcs | 99.8 ppm/C | 0.125 mV | 135.9 mV | 1.0230 V, 0.0 nA | 0.141 | +0.000 mV | |
-| ss, -40 C, 2.4 V, res bcs | 65.0 ppm/C | 0.135 mV | 48.0 mV | 1.0097 V, 0.0 nA | 0.099 | -0.000 mV | |
-| ff, 105 C, 3.6 V, res wcs | 67.5 ppm/C | 0.237 mV | 98.2 mV | 0.9754 V, 0.0009 nA | 0.196 | -0.000 mV | |
+| ss, -40 C, 3.6 V, wcs | 36.4 ppm/C | 0.158 mV | 157.1 mV | 0.9907 V, 0.0 nA | 0.104 | no value, see below | 0.93 %, 0.011 mV |
+| ff, 105 C, 2.4 V, bcs | 36.7 ppm/C | 0.186 mV | 83.5 mV | 1.0105 V, 0.0006 nA | 0.169 | +0.000 mV | 1.05 %, 0.005 mV |
+| tt, res wcs, hbt bcs | 95.8 ppm/C | 0.156 mV | 129.6 mV | 0.9755 V, 0.0 nA | 0.149 | -0.000 mV | |
+| tt, res bcs, hbt wcs | 99.8 ppm/C | 0.125 mV | 128.2 mV | 1.0230 V, 0.0 nA | 0.141 | +0.000 mV | |
+| ss, -40 C, 2.4 V, res bcs | 65.0 ppm/C | 0.135 mV | 68.2 mV | 1.0097 V, 0.0 nA | 0.099 | -0.000 mV | |
+| ff, 105 C, 3.6 V, res wcs | 67.5 ppm/C | 0.237 mV | 90.3 mV | 0.9754 V, 0.0009 nA | 0.196 | -0.000 mV | |
 
 The drift column repeats at 3.3 V whatever the crossing's supply, because the drift bench is held at 3.3 V. The loop gain column gives the DC deflection figure of the loop bench.
 
 The comparator column and the ff, 105 C, 2.4 V start-up were run again after the comparator's input gates were made symmetric and its latch resized (see the notes on the comparator input gates and on the latch offset): `signoff sim signoff/pawgap_crossings.toml comp --corner CROSSING`, nominal devices, and the start-ups of CI's run of commit f47a7ac. At ss, -40 C, 3.6 V the comparator bench finds no threshold: the latch input level, a tap of the preamplifier's bias string, follows the battery up to 0.67 V, so on a 1.08 V dvdd the latch's input pair has only about 0.38 V of gate drive, and the larger NMOS pair now takes 339 ns to 440 ns to resolve, longer than the bench's 0.25 us strobe. The FSM holds the strobe for one 1 us clock cycle; a copy of the bench with that strobe (1 us high every 4 us) resolves every one of its 80 decisions within 440 ns and gives an offset of 0.000 mV, and the whole-circuit start-up there ends 0.011 mV off.
 
-Two cases miss a row of the core:
+One case misses a row of the core:
 
 - The drift at the res and hbt crossings (96 and 100 ppm/C) and with the passives against the transistors (65 and 68 ppm/C). The resistor corner tilts the PTAT weight by itself, and only a slope trim, stored in fuses in a later version, can take it out. The cases are listed with their figures.
-- The headroom with ss MOS and res bcs at -40 C and 2.4 V, 48.0 mV against 50 mV. The lower sheet raises the branch current while the slow MOS need more gate voltage. The core still regulates there (line 0.135 mV). The case is listed.
+
+The headroom with ss MOS and res bcs at -40 C and 2.4 V was 48.0 mV against 50 mV, on M5c: the lower sheet raises the branch current while the slow MOS need more gate voltage. With Rb1 and Rb2 shortened from 67.57 um to 65.0 um it is 68.2 mV (see the note on the clamp pair at VDSAT at ff_hot); the headroom column above is from that change, the other columns from the runs before it.
 
 The start-up at ff, 105 C, 2.4 V ended with the clamp 0.489 mV off (0.35 mV row) until the comparator's input gates were made symmetric: the strobe's kick reached only one input gate, so the comparator in the whole circuit decided 0.34 mV to 0.49 mV high there. It now ends on code 16 with 0.005 mV.
 

@@ -1,6 +1,6 @@
 # Layout of the cascode mirror and clamp pair
 
-The PMOS mirror of pawgap_mirror is one row of twelve columns at a pitch of 16.5 um. Each column holds one 35 um by 14 um mirror finger with its 40 um by 2 um cascode finger below it, and the mirror drain runs straight down to the cascode source in Metal2. Every device in the row is therefore split into fingers of one column each, and a mirror finger always carries its own cascode. The NMOS half below follows the same plan with ten columns at 12.5 um: a 20 um by 2 um cascode finger above each 25 um by 10 um clamp finger. Rb1 and Rb2 lie on their side to the right of the NMOS half, each one straight rhigh segment of 67.57 um in the guard ring that Magic draws.
+The PMOS mirror of pawgap_mirror is one row of twelve columns at a pitch of 16.5 um. Each column holds one 35 um by 14 um mirror finger with its 40 um by 2 um cascode finger below it, and the mirror drain runs straight down to the cascode source in Metal2. Every device in the row is therefore split into fingers of one column each, and a mirror finger always carries its own cascode. The NMOS half below follows the same plan with ten columns at 12.5 um: a 20 um by 2 um cascode finger above each 25 um by 10 um clamp finger. Rb1 and Rb2 lie on their side to the right of the NMOS half, each one straight rhigh segment of 65.0 um in the guard ring that Magic draws.
 
 ![Layout of pawgap_mirror](../img/pawgap_mirror_layout.png)
 
