@@ -23,25 +23,25 @@ Min and max span every corner, supply and mismatch sample that the row of the si
 
 | Parameter | Min | Typ | Max | Unit | Limit | Sign-off label |
 |---|---|---|---|---|---|---|
-| Vref error after calibration | 0.4123 | 0.4123 | 1.068 | % | at most 2 | schematic |
-| Vref error after the search, 20 samples at 27 C | 0.02294 | 0.3917 | 1.76 | % | at most 2 | schematic |
-| Vref error at code 16, 20 samples at 27 C | 0.05526 | 0.4136 | 1.843 | % |  | schematic |
-| Temperature drift, -40 C to 105 C, box method | 21.77 | 21.77 | 36.79 | ppm/C | at most 40 | schematic |
-| Line regulation, 2.4 V to 3.6 V | 0.1387 | 0.1387 | 0.1896 | mV | at most 10 | schematic |
-| PSRR at 1 kHz | 63.08 | 65.32 | 67.13 | dB | at least 40 | schematic |
-| PSRR at 100 kHz | 25.56 | 27.89 | 30.17 | dB | at least 30 (goal) | schematic |
+| Vref error after calibration | 0.4123 | 0.4123 | 1.069 | % | at most 2 | schematic |
+| Vref error after the search, 20 samples at 27 C | 0.02336 | 0.3912 | 1.761 | % | at most 2 | schematic |
+| Vref error at code 16, 20 samples at 27 C | 0.05426 | 0.4141 | 1.843 | % |  | schematic |
+| Temperature drift, -40 C to 105 C, box method | 21.74 | 21.74 | 36.84 | ppm/C | at most 40 | schematic |
+| Line regulation, 2.4 V to 3.6 V | 0.1413 | 0.1413 | 0.2017 | mV | at most 10 | schematic |
+| PSRR at 1 kHz | 63.11 | 65.31 | 67.11 | dB | at least 40 | schematic |
+| PSRR at 100 kHz | 25.57 | 27.9 | 30.18 | dB | at least 30 (goal) | schematic |
 | Supply current from vdd, calibrated | 15.13 | 15.13 | 15.13 | uA | at most 20 at tt | schematic |
 | Supply current from vdd and dvdd | 15.7 | 15.7 | 15.7 | uA | at most 20 at tt | schematic |
 | Calibration time | 70 | 70 | 70 | cycles | at most 100 | schematic |
-| Settling to 0.5 % | 25.58 | 46.91 | 47.25 | us | at most 150 | schematic |
-| abs(va - vb) after calibration | 0.0001707 | 0.009588 | 0.01865 | mV | at most 0.35 | schematic |
+| Settling to 0.5 % | 25.55 | 46.91 | 47.24 | us | at most 150 | schematic |
+| abs(va - vb) after calibration | 8.553e-05 | 0.009812 | 0.02002 | mV | at most 0.35 | schematic |
 | Core alone after a 1 ms ramp | 0.9905 | 0.9959 | 1.011 | V | 0.95 to 1.05 | schematic |
-| Highest Vref during start-up | 1.055 | 1.578 | 1.578 | V |  | schematic |
+| Highest Vref during start-up | 1.057 | 1.58 | 1.58 | V |  | schematic |
 | Comparator current, on | 1.428 | 3.379 | 6.246 | uA | at most 10 | schematic |
-| Output noise density at 1 kHz | 482.4 | 482.4 | 489.5 | nV/rtHz |  | schematic |
-| Output noise, 0.1 Hz to 10 Hz | 26.94 | 27.2 | 28.77 | uV rms |  | schematic |
-| Output noise, 10 Hz to 100 kHz | 116.1 | 119.9 | 124.6 | uV rms |  | schematic |
-| Vref excursion for a 200 mV supply step, 1 us edges | 6.205 | 7.597 | 9.24 | mV |  | schematic |
+| Output noise density at 1 kHz | 482.4 | 482.4 | 489.6 | nV/rtHz |  | schematic |
+| Output noise, 0.1 Hz to 10 Hz | 26.94 | 27.2 | 28.76 | uV rms |  | schematic |
+| Output noise, 10 Hz to 100 kHz | 116.1 | 120 | 124.6 | uV rms |  | schematic |
+| Vref excursion for a 200 mV supply step, 1 us edges | 6.212 | 7.614 | 9.269 | mV |  | schematic |
 | Comparator input noise of one decision (estimate) | 52.65 | 57.65 | 81.87 | uV rms |  | schematic |
 | Comparator noise over one trim LSB (estimate) | 0.4168 | 0.4168 | 0.5094 |  |  | schematic |
 

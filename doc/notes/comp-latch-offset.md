@@ -50,7 +50,7 @@ Kept sizes, comparator bench with the strobe through the kit's buffer (see the n
 
 Whole circuit at ff_hot, three samples of CI's draw (`signoff sim signoff/pawgap.toml startup --corner ff_hot`): the worst abs(va - vb) after calibration is 0.280 mV (sample 3, which read 0.76 mV with the symmetric gates alone).
 
-The supply current of the comparator did not change (3.38 uA at tt, 6.25 uA at ff_hot, both supplies).
+The comparator's supply current, both supplies, stayed at 3.38 uA at tt and went from 6.20 uA to 6.25 uA at ff_hot (CI's comparator bench).
 
 ## Speed
 
