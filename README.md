@@ -204,7 +204,7 @@ pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VB
 
 ## Verdict
 
-`signoff run signoff/pawgap.toml` ends with SIGNOFF OPEN, not SIGNOFF PASS: the rows listed in `signoff/pending` still miss, each with its figure and reason there, and every other row is met. The Verilog-A model (row model_agreement), the routed FSM (flow_drc, flow_setup, flow_hold) and the datasheet are built, and the four planted faults (the injector's hold-off copy gated from vdd, the raw ready read in place of its synchroniser, the rsil segment of R0 entered ten times too long and a missing substrate tie row in the mirror) are caught. `signoff run signoff/pawgap_crossings.toml` ends with SIGNOFF PASS; the drift and the headroom at some crossings, which its rows do not judge, stay listed in `signoff/pending` (crossing_drift, crossing_headroom). The configurations of the four drawn blocks end with SIGNOFF PASS at the three corners and the six crossings.
+`signoff run signoff/pawgap.toml` ends with SIGNOFF OPEN, not SIGNOFF PASS: the rows listed in `signoff/pending` still miss, each with its figure and reason there, and every other row is met. The Verilog-A model (row model_agreement), the routed FSM (flow_drc, flow_setup, flow_hold) and the datasheet are built, and the four planted faults (the injector's hold-off copy gated from vdd, the raw ready read in place of its synchroniser, the rsil segment of R0 entered ten times too long and a missing substrate tie row in the mirror) are caught. `signoff run signoff/pawgap_crossings.toml` ends with SIGNOFF PASS; the drift at the crossings, which its rows do not judge, stays listed in `signoff/pending` (crossing_drift). The configurations of the four drawn blocks end with SIGNOFF PASS at the three corners and the six crossings.
 
 ## Known limits of this version
 

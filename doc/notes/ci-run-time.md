@@ -34,4 +34,4 @@ The margin is now about 6 minutes: the CPU time is close to eight cores times th
 
 ## After the comparator change
 
-The symmetric input gates, the resized latch and the comparator bench's buffered controls made one whole-circuit start-up at tt take 94 s on one core instead of 84 s, and the comparator bench 30 s instead of about 22 s under CI's load. The clean-clone CI run of commit f47a7ac took 27 min 38 s (203 CPU minutes), against 24 min 22 s for fbb10fb; the whole reference's rows took 1554 s. The next clean-clone run, of commit 6072e10 (Rb1 and Rb2 shortened, no run added or removed), took 25 min 13 s (184 CPU minutes), with the whole reference's rows in 1409 s, so the spread between runs is again about two minutes, and the margin is 2 to 5 minutes.
+The symmetric input gates, the resized latch and the comparator bench's buffered controls made one whole-circuit start-up at tt take 94 s on one core instead of 84 s, and the comparator bench 30 s instead of about 22 s under CI's load. The clean-clone CI run of commit f47a7ac took 27 min 38 s (203 CPU minutes), against 24 min 22 s for fbb10fb; the whole reference's rows took 1554 s. The next clean-clone run, of commit 6072e10 (Rb1 and Rb2 shortened, no run added or removed), took 25 min 13 s (184 CPU minutes), with the whole reference's rows in 1409 s, and the next, of afe779f (documentation only on top of it), 27 min 16 s (199 CPU minutes, rows in 1516 s), so the spread between runs is again about two minutes, and the margin is 2 to 5 minutes.
