@@ -1,4 +1,4 @@
-* loop gain of the core, Tian probes in the vb and va nets
+* loop gain of the core, Tian probes at the clamp sources
 
 Vvdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
@@ -12,11 +12,11 @@ Rtrim2 code0 trim2 1k
 Rtrim1 code0 trim1 1k
 Rtrim0 code0 trim0 1k
 
-* core cells as in pawgap_core, with vb and va cut between the clamp pair and the rest
-Xmirror va_clamp vb_clamp da db vref pg pc vdd 0 pawgap_mirror
+* core cells as in pawgap_core, with sb and sa cut between the clamp pair and Rt
+Xmirror sa_clamp sb_clamp da db vref pg pc vdd 0 pawgap_mirror
 Xnpn vb q1 0 pawgap_npn
-Xres va q1 vref 0 pawgap_res
-Xtrim t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b da db va vb pg pc vdd 0 pawgap_trim
+Xres sa sb va vb q1 vref 0 pawgap_res
+Xtrim t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa sb va vb pg pc vdd 0 pawgap_trim
 Xshift4 trim4 t4 t4_b vdd dvdd 0 pawgap_lvshift
 Xshift3 trim3 t3 t3_b vdd dvdd 0 pawgap_lvshift
 Xshift2 trim2 t2 t2_b vdd dvdd 0 pawgap_lvshift
@@ -26,10 +26,10 @@ Xstart pg kick vdd 0 pawgap_start
 Xready pg kick ready hold vdd dvdd 0 pawgap_ready
 
 * probes: series voltage and shunt current injection on the far side of each cut
-Vprobe vb vb_clamp dc 0 ac 1
-Iprobe 0 vb dc 0 ac 0
-Vprobe_a va va_clamp dc 0 ac 0
-Iprobe_a 0 va dc 0 ac 0
+Vprobe sb sb_clamp dc 0 ac 1
+Iprobe 0 sb dc 0 ac 0
+Vprobe_a sa sa_clamp dc 0 ac 0
+Iprobe_a 0 sa dc 0 ac 0
 
 * current step into the mirror gate for the DC cross-check
 Istep pg 0 dc 0
@@ -37,13 +37,13 @@ Istep pg 0 dc 0
 * 20 nA step into va at 10 us for the overshoot of the clamp loops
 Ista 0 va pwl(0 0 10u 0 10.01u 20n)
 
-* a second core with the clamp side of vb held, which breaks the loop through vb
-Xmirror_b va_b vb_hold da_b db_b vref_b pg_b pc_b vdd 0 pawgap_mirror
+* a second core with the source of M6 held, which breaks the loop through vb
+Xmirror_b sa_b sb_hold da_b db_b vref_b pg_b pc_b vdd 0 pawgap_mirror
 Xnpn_b vb_b q1_b 0 pawgap_npn
-Xres_b va_b q1_b vref_b 0 pawgap_res
-Xtrim_b t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b da_b db_b va_b vb_b pg_b pc_b vdd 0 pawgap_trim
+Xres_b sa_b sb_b va_b vb_b q1_b vref_b 0 pawgap_res
+Xtrim_b t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa_b sb_b va_b vb_b pg_b pc_b vdd 0 pawgap_trim
 Xstart_b pg_b kick_b vdd 0 pawgap_start
-Vhold vb_hold 0 dc 0.62
+Vhold sb_hold 0 dc 0.66
 Istep_b pg_b 0 dc 0
 Rload_b vref_b 0 10meg
 
@@ -58,13 +58,13 @@ Rcheck_b check_drive 0 1k
 Vcheck check_cut check_drive dc 0 ac 1
 Icheck 0 check_cut dc 0 ac 0
 
-.nodeset v(pg)={vdd-0.85} v(va)=0.62 v(vb)=0.62 v(va_clamp)=0.62 v(vb_clamp)=0.62 v(vref)=1
-+ v(pg_b)={vdd-0.85} v(va_b)=0.62 v(vb_b)=0.62 v(vref_b)=1
+.nodeset v(pg)={vdd-0.85} v(va)=0.62 v(vb)=0.62 v(sa_clamp)=0.66 v(sb_clamp)=0.66 v(vref)=1
++ v(pg_b)={vdd-0.85} v(va_b)=0.62 v(vb_b)=0.62 v(sa_b)=0.66 v(vref_b)=1
 
 .control
-* voltage injection, then current injection, in vb and in the check loop
+* voltage injection, then current injection, in sb and in the check loop
 ac dec 20 10 100meg
-let vx1 = v(vb)
+let vx1 = v(sb)
 let ix1 = i(vprobe)
 let cv1 = v(check_cut)
 let ci1 = i(vcheck)
@@ -73,26 +73,26 @@ alter iprobe ac = 1
 alter vcheck ac = 0
 alter icheck ac = 1
 ac dec 20 10 100meg
-let vx2 = v(vb)
+let vx2 = v(sb)
 let ix2 = i(vprobe)
 let cv2 = v(check_cut)
 let ci2 = i(vcheck)
 
-* the same in va
+* the same in sa
 alter iprobe ac = 0
 alter icheck ac = 0
 alter vprobe_a ac = 1
 ac dec 20 10 100meg
-let ax1 = v(va)
+let ax1 = v(sa)
 let ai1 = i(vprobe_a)
 alter vprobe_a ac = 0
 alter iprobe_a ac = 1
 ac dec 20 10 100meg
-let ax2 = v(va)
+let ax2 = v(sa)
 let ai2 = i(vprobe_a)
 
 * combine as in Tian's method; a positive-feedback loop reads as a negative return ratio
-* The cuts in vb and va also hold the clamp pair's own loop through ng, so they read far
+* The cuts in sb and sa also hold the clamp pair's own loop through ng, so they read far
 * less of the self-biased loop than the DC cross-check below.
 let loop = -1/(1 - 1/(2*(ac1.ix1*ac2.vx2 - ac1.vx1*ac2.ix2) + ac1.vx1 + ac2.ix2))
 let loop_a = -1/(1 - 1/(2*(ac3.ai1*ax2 - ac3.ax1*ai2) + ac3.ax1 + ai2))
@@ -106,7 +106,7 @@ echo "probe_check_gain = $&pf_check"
 let check_err = abs(pf_check / 0.15 - 1) * 100
 echo "probe_check_err_pct = $&check_err"
 
-* phase margin of the return ratio through vb
+* phase margin of the return ratio through sb
 let gain_db = db(loop)
 let phase_deg = 180/pi*cph(loop)
 meas ac peak_db max gain_db
@@ -122,11 +122,11 @@ else
   echo "pm_deg = $&margin"
 end
 
-* DC cross-check: 1 nA into pg with the loop closed, and into a copy with vb held
+* DC cross-check: 1 nA into pg with the loop closed, and into a copy with the M6 source held
 alter vprobe_a ac = 0
 alter iprobe_a ac = 0
 op
-let level = v(vb_clamp)
+let level = v(sb_clamp)
 set hold = "$&level"
 alter vhold dc = $hold
 op

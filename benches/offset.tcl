@@ -14,9 +14,9 @@ lassign $argv mode millivolts
 set dvdd [expr {[info exists env(SIGNOFF_DVDD)] ? $env(SIGNOFF_DVDD) : ""}]
 
 # Find M5 by its nets, one device or its fingers
-set fingers [netlist::mos [netlist::devices $cells pawgap_mirror] sg13_hv_nmos da ng va]
+set fingers [netlist::mos [netlist::devices $cells pawgap_mirror] sg13_hv_nmos da ng sa]
 if {[llength $fingers] == 0} {
-    bench::fail offset "no device from da to va with its gate on ng in pawgap_mirror"
+    bench::fail offset "no device from da to sa with its gate on ng in pawgap_mirror"
 }
 bench::progress offset "M5 is [join $fingers {, }]"
 

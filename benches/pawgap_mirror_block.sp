@@ -2,14 +2,14 @@
 
 Vvdd vdd 0 {vdd}
 
-Xdut va vb da db vref pg pc vdd 0 pawgap_mirror
+Xdut sa sb da db vref pg pc vdd 0 pawgap_mirror
 
 * branch loads
-* With a resistor on both sides the clamp holds va = vb at any current, so the
-* level drifts. A diode on vb sets it where I R = VBE, near 3 uA.
-Vsense_a va load_a 0
+* With a resistor on both sides the clamp holds sa = sb at any current, so the
+* level drifts. A diode on sb sets it where I R = VBE, near 3 uA.
+Vsense_a sa load_a 0
 XRa load_a 0 0 rhigh w=1e-6 l=147e-6 b=0 m=1
-Vsense_b vb load_b 0
+Vsense_b sb load_b 0
 XQb1 load_b load_b 0 0 npn13G2 Nx=1 selft=0
 XQb2 load_b load_b 0 0 npn13G2 Nx=1 selft=0
 XQb3 load_b load_b 0 0 npn13G2 Nx=1 selft=0
@@ -25,7 +25,7 @@ Rkick kick kick_gate 10k
 XMkick pg kick_gate 0 0 sg13_hv_nmos w=1u l=1u ng=1 m=1
 
 .control
-save v(va) v(vb) v(vref) i(vsense_a) i(vsense_b) i(vsense_out)
+save v(sa) v(sb) v(vref) i(vsense_a) i(vsense_b) i(vsense_out)
 tran 0.1u 150u 0 0.5u
 
 * settled currents

@@ -2,17 +2,17 @@
 
 Vvdd vdd 0 {vdd}
 
-Xdut t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b da db va vb pg pc vdd 0 pawgap_trim
+Xdut t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa sb va vb pg pc vdd 0 pawgap_trim
 
 * bias branch of the mirror: M1, its cascode and Rb1 at 3 uA
 XM1 d1 pg vdd vdd sg13_hv_pmos w=70u l=14u ng=2 m=1
 XM1c pg pc d1 vdd sg13_hv_pmos w=80u l=2u ng=1 m=1
-XRb1 pg pc 0 rhigh w=1e-6 l=65.0e-6 b=0 m=1
+XRb1 pg pc 0 rhigh w=1e-6 l=53.0e-6 b=0 m=1
 Iref pc 0 3u
 
 * outputs held near the clamped level of the core
-Vda da 0 0.65
-Vdb db 0 0.65
+Vsa sa 0 0.65
+Vsb sb 0 0.65
 Vva va 0 0.65
 Vvb vb 0 0.65
 
@@ -30,14 +30,14 @@ Bt1b t1_b 0 V = V(vdd) - V(t1)
 Bt0b t0_b 0 V = V(vdd) - V(t0)
 
 .control
-save i(vda) i(vdb) i(vva) i(vvb) v(code)
+save i(vsa) i(vsb) i(vva) i(vvb) v(code)
 dc vcode 0 31 1
 
-* unit current from the 16 fixed units to db
+* unit current from the 16 fixed units to sb
 let code = v(code)
-let unit = i(vdb) / 16
-let err = abs(i(vda) - code * unit) / unit * 100
-let total = (i(vda) + i(vva)) / (31 * unit) - 1
+let unit = i(vsb) / 16
+let err = abs(i(vsa) - code * unit) / unit * 100
+let total = (i(vsa) + i(vva)) / (31 * unit) - 1
 let fixed = i(vvb) / (15 * unit) - 1
 
 * report the worst step error against the binary weights

@@ -30,11 +30,13 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - The trim step is Iu/gm5, which follows temperature while the M5/M6 offset it cancels does
        not, so a part trimmed at 27 C drifts more than a nominal one.
      - high
-     - M5 and M6 are 1000 um2 each (0.22 mV one sigma), so the residual stays small. A resistor in
-       each clamp source, which makes the step flat, is not built.
+     - A resistor Rt in each clamp source, with the trim units injected at the source of M5, so
+       the step is Iu Rt. Rt holds 32 % rsil to follow the unit current over temperature, and Rb1
+       is shortened by the drop on Rt.
      - Bench ``offset_drift``: the drift bench with every M5 finger moved by 2 mV, row
-       drift_clamp_offset (2 ppm/C). Measured 10.5 ppm/C at tt (extracted).
-     - open, listed
+       drift_clamp_offset (2 ppm/C). Measured 0.09, 0.98 and 0.99 ppm/C at tt, ss_cold and
+       ff_hot (extracted, ``signoff sim`` of each corner), 10.5 ppm/C at tt before.
+     - done
    * - 3
      - Resistor and HBT corners crossed against each other add instead of cancelling, to 45 to
        100 ppm/C.
@@ -69,8 +71,8 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - ``headroom`` bench: VDS - VDSAT of every conducting device of the mirror, found by its nets
        in the schematic or the extraction, at 2.4 V, 3.3 V and 3.6 V at every corner, row
        core_headroom (50 mV). psrr and line at every corner. At the crossing of ss MOS with res
-       bcs the least margin was 48.0 mV on M5c; Rb1 and Rb2 are now 65 um (about 92 kohm) and it
-       is 68.2 mV, with 83.5 mV the least at the three corners.
+       bcs the least margin was 48.0 mV on M5c. With Rt in the clamp sources, Rb1 53 um and Rb2
+       65 um, it is 69.3 mV, with 64.3 mV the least at the three corners (ff_hot, extracted).
      - done
    * - 7
      - M3 against M1 reaches Vref one for one, and weak inversion makes the mismatch large.

@@ -42,9 +42,11 @@ set mirror_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 35 l 14 nf 1 top
 set pcas_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 40 l 2 nf 1 topc 0 botc 1 {*}$opts]
 set clamp_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 25 l 10 nf 1 topc 0 botc 1 {*}$opts]
 set ncas_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 20 l 2 nf 1 topc 1 botc 0 {*}$opts]
-# Rb1 and Rb2: 65 um of rhigh, about 92 kohm (see the schematic)
-set rb_l 65.0
-set res_cell [magic::gencell_makecell sg13g2::rhigh w 1 l $rb_l bar 0 guard 1 doports 0]
+# Rb1 and Rb2: 53 um and 65 um of rhigh, about 75 and 92 kohm (see the schematic)
+set rb1_l 53.0
+set rb2_l 65.0
+set rb1_cell [magic::gencell_makecell sg13g2::rhigh w 1 l $rb1_l bar 0 guard 1 doports 0]
+set rb2_cell [magic::gencell_makecell sg13g2::rhigh w 1 l $rb2_l bar 0 guard 1 doports 0]
 load pawgap_mirror
 
 # PMOS columns: mirror finger above its cascode finger, right half mirrored
@@ -137,9 +139,9 @@ set nc_y [expr {$y_ncas + 10.0 + $pad}]
 set ng_y [expr {$y_clamp - 12.5 - $pad}]
 set nmos_order {D A B B A A B B A D}
 array set clamp_drain {D vss A da B db}
-array set clamp_source {D vss A va B vb}
+array set clamp_source {D vss A sa B sb}
 array set ncas_drain {D vss_c A pc B ng}
-array set nbus_y {pc -84.0 ng -80.0 vss_c -76.0 da -97.0 db -101.0 va -106.0 vb -110.0 vss -114.0}
+array set nbus_y {pc -84.0 ng -80.0 vss_c -76.0 da -97.0 db -101.0 sa -106.0 sb -110.0 vss -114.0}
 array set name_of {A 5 B 6}
 array unset count
 array set count {}
@@ -189,7 +191,7 @@ set trunk_nc 131.0
 set trunk_ng 133.5
 
 # NMOS buses, those that leave the array reach their trunk
-foreach net {vss_c da db va vb vss} {
+foreach net {vss_c da db sa sb vss} {
     bus -10.6 [expr {$nmos_right + 10.1}] $nbus_y($net)
 }
 bus -10.6 [expr {$trunk_pc + 0.4}] $nbus_y(pc)
@@ -207,19 +209,19 @@ foreach x [list -10.3 [expr {$nmos_right + 9.8}]] {
 
 # Bias resistors, straight and turned on their side
 puts "pawgap_mirror: bias resistors"
-set res_x 172.0
+# Align the near heads of both resistors, so that one strap reaches both rings
+set res_left 139.5
 set y_rb1 -100.0
 set y_rb2 -106.0
-box values 0 0 0 0
-getcell $res_cell 90 child 0 0 parent ${res_x}um ${y_rb1}um
-identify XRb1
-box values 0 0 0 0
-getcell $res_cell 90 child 0 0 parent ${res_x}um ${y_rb2}um
-identify XRb2
+foreach {cell length y name} [list $rb1_cell $rb1_l $y_rb1 XRb1 $rb2_cell $rb2_l $y_rb2 XRb2] {
+    box values 0 0 0 0
+    getcell $cell 90 child 0 0 parent [expr {$res_left + $length / 2}]um ${y}um
+    identify $name
+}
 
 # Guard rings of the resistors to the substrate ring
-# the ring's left side lies 0.385 um inside the resistor's half length
-set ring_x [expr {$res_x - $rb_l / 2 + 0.385}]
+# the ring's left side lies 0.385 um inside the resistor's near end
+set ring_x [expr {$res_left + 0.385}]
 rect m1 [expr {$nmos_right + 9.5}] -103.3 $ring_x -102.7
 rect m1 [expr {$ring_x - 0.6}] -105.0 $ring_x -101.0
 
@@ -230,9 +232,9 @@ proc head_stack {x y} {
     cut via2 $x $y
     cut via3 $x [expr {$y + 1.0}]
 }
-foreach {y near far} [list $y_rb1 $trunk_pg $trunk_pc $y_rb2 $trunk_nc $trunk_ng] {
-    set near_head [expr {$res_x - $rb_l / 2 - 0.24}]
-    set far_head [expr {$res_x + $rb_l / 2 + 0.24}]
+foreach {y near far length} [list $y_rb1 $trunk_pg $trunk_pc $rb1_l $y_rb2 $trunk_nc $trunk_ng $rb2_l] {
+    set near_head [expr {$res_left - 0.24}]
+    set far_head [expr {$res_left + $length + 0.24}]
     rect m2 [expr {$near - 0.4}] [expr {$y - 0.3}] [expr {$near_head + 0.4}] [expr {$y + 0.3}]
     head_stack $near $y
     rect m2 [expr {$far_head - 0.4}] [expr {$y - 0.45}] [expr {$far_head + 0.4}] [expr {$y + 0.45}]
@@ -250,8 +252,8 @@ trunk $trunk_ng [expr {$y_clamp - 13.2}] [expr {$nbus_y(ng) + 0.5}] [list $nbus_
 puts "pawgap_mirror: ports"
 set index 1
 foreach {name layer x y} [list \
-        va m3 0.0 $nbus_y(va) \
-        vb m3 0.0 $nbus_y(vb) \
+        sa m3 0.0 $nbus_y(sa) \
+        sb m3 0.0 $nbus_y(sb) \
         da m3 0.0 $nbus_y(da) \
         db m3 0.0 $nbus_y(db) \
         vref m3 0.0 $bus_y(vref) \

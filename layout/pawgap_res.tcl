@@ -7,9 +7,13 @@ array set total {
     r0h 194.75
     r1h 990.5
     routh 343.6
+    rtah 28.8
+    rtbh 28.8
     r0s 90.8
     r1s 7554.0
     routs 2569.0
+    rtas 565.0
+    rtbs 565.0
 }
 
 # Segments and spacing, um
@@ -35,9 +39,13 @@ array set chain_nets {
     r0h {va r0m}
     r1h {va r1m}
     routh {vref routm}
+    rtah {sa rtam}
+    rtbh {sb rtbm}
     r0s {q1 r0m}
     r1s {vss r1m}
     routs {vss routm}
+    rtas {va rtam}
+    rtbs {vb rtbm}
 }
 
 proc snap {value} {
@@ -87,11 +95,21 @@ proc interleave {names counts} {
         lappend left $best
         incr placed($best)
     }
+
+    # Give the centre to the first odd resistor and flank it with the others in turn
+    # A matched pair of single segments, listed one after the other, then stands mirrored.
     set centre {}
+    set before 0
     foreach name $names count $counts {
-        if {$count % 2} {
+        if {$count % 2 == 0} {
+            continue
+        }
+        if {$before} {
+            set centre [linsert $centre 0 $name]
+        } else {
             lappend centre $name
         }
+        set before [expr {!$before}]
     }
     return [concat $left $centre [lreverse $left]]
 }
@@ -276,8 +294,8 @@ proc array_span {plan width} {
 }
 
 # Plan both arrays
-set rhigh_names {r0h r1h routh}
-set rsil_names {r0s r1s routs}
+set rhigh_names {r0h r1h routh rtah rtbh}
+set rsil_names {r0s r1s routs rtas rtbs}
 set rhigh_plan [plan_array $rhigh_names $rhigh_segment $rhigh_width $rhigh_gap $rhigh_dummies]
 set rsil_plan [plan_array $rsil_names $rsil_segment $rsil_width $rsil_gap $rsil_dummies]
 foreach {label plan} [list rhigh $rhigh_plan rsil $rsil_plan] {
@@ -308,13 +326,20 @@ set ring_left [expr {min($rhigh_left, $rsil_left) - 2.0 - $ring_width / 2.0}]
 set ring_right [expr {max($rhigh_right, $rsil_right) + 2.0 + $ring_width / 2.0}]
 
 # Place the columns outside the ring, and land vss on the ring itself
+# The va column runs down into the rsil array to reach Rta, so q1 stands one pitch further out.
 set left_x(vss) $ring_left
 set left_x(va) [expr {$ring_left - 2.0}]
 set left_x(vref) [expr {$ring_left - 2.0 - $track_pitch}]
-set left_x(q1) [expr {$ring_left - 2.0}]
+set left_x(q1) [expr {$ring_left - 2.0 - $track_pitch}]
+set left_x(sa) [expr {$ring_left - 2.0 - 2 * $track_pitch}]
+set left_x(vb) [expr {$ring_left - 2.0 - 2 * $track_pitch}]
+set left_x(sb) [expr {$ring_left - 2.0 - 3 * $track_pitch}]
 set right_x(r0m) [expr {$ring_right + 2.0}]
 set right_x(r1m) [expr {$ring_right + 2.0 + $track_pitch}]
 set right_x(routm) [expr {$ring_right + 2.0 + 2 * $track_pitch}]
+set right_x(rtam) [expr {$ring_right + 2.0 + 3 * $track_pitch}]
+set right_x(rtbm) [expr {$ring_right + 2.0 + 4 * $track_pitch}]
+set ports {sa sb va vb q1 vref}
 
 # Place the resistors
 puts "placing the resistors"
@@ -360,14 +385,14 @@ foreach net [array names exits] {
     set half [expr {$track_width / 2.0}]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - $half}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + $half}]
-    if {$net in {va vref q1}} {
+    if {$net in $ports} {
         set y1 [expr {$y1 - 2.0}]
         set y2 [expr {$y2 + 2.0}]
     }
     rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 
     # Label the ports
-    if {$net in {va vref q1}} {
+    if {$net in $ports} {
         point $x [expr {$y2 - 1.0}]
         label $net c metal3
     }

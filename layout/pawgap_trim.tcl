@@ -41,7 +41,7 @@ set switch_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.5 l 0.5 {*}$op
 load pawgap_trim
 
 # Column of units, top to bottom
-# Bits 4 to 0 by number, A and B the fixed units to db and vb, D a dummy.
+# Bits 4 to 0 by number, A and B the fixed units to sb and vb, D a dummy.
 # Every group has its centroid on row 0. Bit 0 takes row 0, the other groups
 # take mirrored pairs, and rows 1 to 3 hold a triple of dummies and a triple
 # of B that each sum to zero, because B has an odd count.
@@ -144,10 +144,10 @@ foreach net {A B} {
     track $s_track($net) $y_low $y_high
 }
 
-# Switch pairs below the array, Msa to da and Msb to va
+# Switch pairs below the array, Msa to sa and Msb to va
 puts "pawgap_trim: switch pairs"
 set y_switch [expr {$y_bottom - 4.5}]
-set y_da [expr {$y_switch + 1.5}]
+set y_sa [expr {$y_switch + 1.5}]
 set y_va [expr {$y_switch - 1.5}]
 set y_pins [expr {$y_switch - 2.5}]
 foreach bit {4 3 2 1 0} {
@@ -161,9 +161,9 @@ foreach bit {4 3 2 1 0} {
     # Shared source to the bit's track
     stub [expr {$x - 0.56}] [expr {$x + 0.56}] $y_switch $x
 
-    # Msa drain up to da, Msb drain down to va
+    # Msa drain up to sa, Msb drain down to va
     rect m2 [expr {$x - 1.75}] [expr {$y_switch - 0.315}] [expr {$x - 1.24}] [expr {$y_switch + 0.125}]
-    rect m2 [expr {$x - 1.75}] [expr {$y_switch - 0.315}] [expr {$x - 1.45}] [expr {$y_da + 0.2}]
+    rect m2 [expr {$x - 1.75}] [expr {$y_switch - 0.315}] [expr {$x - 1.45}] [expr {$y_sa + 0.2}]
     rect m2 [expr {$x + 1.24}] [expr {$y_va - 0.2}] [expr {$x + 1.54}] [expr {$y_switch + 0.125}]
 
     # Gates down to their pins on Metal3
@@ -175,7 +175,7 @@ foreach bit {4 3 2 1 0} {
 }
 set x_first [expr {$s_track(4) - 1.75}]
 set x_last [expr {$s_track(0) + 1.54}]
-rect m2 $x_first [expr {$y_da - 0.2}] [expr {$s_track(0) - 1.45}] [expr {$y_da + 0.2}]
+rect m2 $x_first [expr {$y_sa - 0.2}] [expr {$s_track(0) - 1.45}] [expr {$y_sa + 0.2}]
 rect m2 [expr {$s_track(4) + 1.24}] [expr {$y_va - 0.2}] $x_last [expr {$y_va + 0.2}]
 
 # Well, its tie ring and a tie strip between units and cascodes
@@ -223,8 +223,8 @@ foreach bit {4 3 2 1 0} {
 }
 set y_label [expr {$y_low + 0.3}]
 lappend pins \
-    da m2 [expr {$x_first + 0.5}] $y_da \
-    db m3 $s_track(A) $y_label \
+    sa m2 [expr {$x_first + 0.5}] $y_sa \
+    sb m3 $s_track(A) $y_label \
     va m2 [expr {$x_last - 0.5}] $y_va \
     vb m3 $s_track(B) $y_label \
     pg m3 $x_pg $y_label \

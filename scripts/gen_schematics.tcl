@@ -49,17 +49,17 @@ set devices {}
 foreach bit {4 3 2 1 0} {
     set top [expr {(1 << $bit) - 1}]
     lappend devices [list hv_pmos Mu$bit\[$top:0\] {w=0.5u l=40u} [list u$bit pg vdd vdd] \
-        [expr {$bit == 4 ? "unit 1/270 of M1, about 10 nA, one LSB about 0.12 mV at va" : ""}]]
+        [expr {$bit == 4 ? "unit 1/270 of M1, about 10 nA, one LSB about 0.12 mV on Rt" : ""}]]
     lappend devices [list hv_pmos Mc$bit\[$top:0\] {w=0.5u l=5u} [list s$bit pc u$bit vdd] \
         [expr {$bit == 4 ? "cascode from pc holds the unit drain in either position" : ""}]]
-    lappend devices [list hv_pmos Msa$bit {w=0.5u l=0.5u} [list da t${bit}_b s$bit vdd] \
-        [expr {$bit == 4 ? "bit 1 steers through M5, which lowers va" : ""}]]
+    lappend devices [list hv_pmos Msa$bit {w=0.5u l=0.5u} [list sa t${bit}_b s$bit vdd] \
+        [expr {$bit == 4 ? "bit 1 steers through Rta, which lowers va" : ""}]]
     lappend devices [list hv_pmos Msb$bit {w=0.5u l=0.5u} [list va t$bit s$bit vdd] \
         [expr {$bit == 4 ? "minimum switch keeps charge injection low" : ""}]]
 }
-lappend devices {hv_pmos Mub1[15:0] {w=0.5u l=40u} {ub1 pg vdd vdd} "branch B: 16 units through M6"}
-lappend devices {hv_pmos Mcb1[15:0] {w=0.5u l=5u} {db pc ub1 vdd} ""}
+lappend devices {hv_pmos Mub1[15:0] {w=0.5u l=40u} {ub1 pg vdd vdd} "branch B: 16 units through Rtb"}
+lappend devices {hv_pmos Mcb1[15:0] {w=0.5u l=5u} {sb pc ub1 vdd} ""}
 lappend devices {hv_pmos Mub2[14:0] {w=0.5u l=40u} {ub2 pg vdd vdd} "branch B: 15 units into vb"}
 lappend devices {hv_pmos Mcb2[14:0] {w=0.5u l=5u} {vb pc ub2 vdd} ""}
 write_cell xschem/pawgap_trim.sch "5-bit steered trim current" $devices \
-    {t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b da db va vb pg pc vdd vss}
+    {t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa sb va vb pg pc vdd vss}

@@ -2,13 +2,13 @@
 
 .subckt pawgap_core trim4 trim3 trim2 trim1 trim0 vref va vb ready hold vdd dvdd vss
 
-* clamped branches and output
-Xmirror va vb da db vref pg pc vdd vss pawgap_mirror
+* clamped branches, their source resistors and output
+Xmirror sa sb da db vref pg pc vdd vss pawgap_mirror
 Xnpn vb q1 vss pawgap_npn
-Xres va q1 vref vss pawgap_res
+Xres sa sb va vb q1 vref vss pawgap_res
 
 * trim current and its level shifters
-Xtrim t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b da db va vb pg pc vdd vss pawgap_trim
+Xtrim t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa sb va vb pg pc vdd vss pawgap_trim
 Xshift4 trim4 t4 t4_b vdd dvdd vss pawgap_lvshift
 Xshift3 trim3 t3 t3_b vdd dvdd vss pawgap_lvshift
 Xshift2 trim2 t2 t2_b vdd dvdd vss pawgap_lvshift

@@ -9,8 +9,8 @@ T {980 um2 units keep M3/M1 near 0.18 % one sigma in weak inversion.} 180 -160 0
 T {W/L 5 holds VSG near 0.9 V at 2.7 uA.} 180 -135 0 0 0.2 0.2 {}
 T {W/L 40 puts VSG near threshold, so M1 to M3 stay above} 180 -15 0 0 0.2 0.2 {}
 T {VDSAT at ff_hot.} 180 5 0 0 0.2 0.2 {}
-T {About 92 kohm drops 0.26 V (0.19 V at ss_cold), the drain margin} 180 95 0 0 0.2 0.2 {}
-T {of M1, M2 and of M5, M6. More costs M5c at ss, -40 C with res bcs.} 180 115 0 0 0.2 0.2 {}
+T {Rb1 about 75 kohm, Rb2 about 92 kohm. Rb2 sets the drain margin of M5, M6,} 180 95 0 0 0.2 0.2 {}
+T {and Rb1 is shorter by the drop on Rt, which M5c and M2c would lose.} 180 115 0 0 0.2 0.2 {}
 T {W/L 40 leaves VDS of M5 and M6 above VDSAT.} 180 240 0 0 0.2 0.2 {}
 T {1000 um2 each holds the M5/M6 offset near 0.22 mV one sigma.} 180 390 0 0 0.2 0.2 {}
 T {output: three units of M1 and their cascodes} 1200 -300 0 0 0.3 0.3 {}
@@ -39,7 +39,7 @@ N 20 185 -60 185 {lab=pc}
 N 20 280 20 325 {lab=da}
 N 20 325 20 370 {lab=da}
 N 20 325 -60 325 {lab=da}
-N 20 430 20 480 {lab=va}
+N 20 430 20 480 {lab=sa}
 N 720 -220 720 -150 {lab=vdd}
 N 720 -90 720 -30 {lab=d2}
 N 720 30 720 60 {lab=nc}
@@ -51,7 +51,7 @@ N 720 185 660 185 {lab=ng}
 N 720 280 720 325 {lab=db}
 N 720 325 720 370 {lab=db}
 N 720 325 640 325 {lab=db}
-N 720 430 720 480 {lab=vb}
+N 720 430 720 480 {lab=sb}
 N 1220 -220 1220 -150 {lab=vdd}
 N 1470 -220 1470 -150 {lab=vdd}
 N 1720 -220 1720 -150 {lab=vdd}
@@ -69,8 +69,8 @@ N 1720 30 1720 80 {lab=vref}
 N 1220 80 1470 80 {lab=vref}
 N 1470 80 1720 80 {lab=vref}
 N 1720 80 1800 80 {lab=vref}
-C {iopin.sym} 20 480 1 0 {name=p1 lab=va}
-C {iopin.sym} 720 480 1 0 {name=p2 lab=vb}
+C {iopin.sym} 20 480 1 0 {name=p1 lab=sa}
+C {iopin.sym} 720 480 1 0 {name=p2 lab=sb}
 C {iopin.sym} -60 325 0 1 {name=p3 lab=da}
 C {iopin.sym} 640 325 0 1 {name=p4 lab=db}
 C {iopin.sym} 1800 80 0 0 {name=p5 lab=vref}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1470 0 0 1 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M3cc l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=l15 lab=pc}
 C {lab_pin.sym} 1720 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 20 120 0 0 {name=Rb1 w=1e-6 l=65.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=92k}
+C {sg13g2_pr/rhigh.sym} 20 120 0 0 {name=Rb1 w=1e-6 l=53.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=75k}
 C {sg13g2_pr/rhigh.sym} 720 120 0 0 {name=Rb2 w=1e-6 l=65.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=92k}
 C {lab_pin.sym} 660 60 0 0 {name=l17 lab=nc}
 C {lab_pin.sym} 660 185 0 0 {name=l18 lab=ng}

@@ -4,14 +4,26 @@ K {}
 V {}
 S {}
 E {}
-T {Resistors of the bandgap core} -120 -420 0 0 0.4 0.4 {}
+T {Resistors of the bandgap core} -120 -900 0 0 0.4 0.4 {}
 T {Each resistor is rhigh in series with rsil, whose temperature coefficients have opposite signs.
 The layout builds every rhigh part from 4.7 um by 50 um segments in one interleaved array,
-and every rsil part from 1 um by 100 um segments in a second one.} -120 -370 0 0 0.2 0.2 {}
+and every rsil part from 1 um by 100 um segments in a second one.} -120 -850 0 0 0.2 0.2 {}
+T {clamp sources} 200 -760 0 0 0.3 0.3 {}
 T {PTAT branch} -20 -300 0 0 0.3 0.3 {}
 T {CTAT bypass} 420 -300 0 0 0.3 0.3 {}
 T {output} 860 -300 0 0 0.3 0.3 {}
 T {dummies} 1380 -300 0 0 0.3 0.3 {}
+T {Sets the trim step Iu*Rt.
+Same width as Routh, so the
+step follows Rout. 135 um2:
+0.43 % one sigma} 370 -650 0 0 0.2 0.2 {}
+T {32 % of Rt in rsil, above the
+share of Rout, cancels the
+drift of the trim unit current} 370 -440 0 0 0.2 0.2 {}
+T {Equal to Rta, so the drops of
+equal branch currents cancel
+across the clamp} 810 -650 0 0 0.2 0.2 {}
+T {Same rsil share as Rta} 810 -440 0 0 0.2 0.2 {}
 T {Sets the PTAT weight Rout/R0.
 Same width as R1h and Routh, so both
 weights are ratios of matched rhigh.
@@ -32,7 +44,17 @@ each end of the rhigh array} 1560 -190 0 0 0.2 0.2 {}
 T {Two 100 um segments at
 each end of the rsil array} 1560 20 0 0 0.2 0.2 {}
 N -120 -260 0 -260 {lab=va}
-N 0 -260 440 -260 {lab=va}
+N 0 -260 220 -260 {lab=va}
+N 220 -260 440 -260 {lab=va}
+N 100 -720 220 -720 {lab=sa}
+N 220 -720 220 -640 {lab=sa}
+N 220 -580 220 -440 {lab=rtam}
+N 220 -380 220 -260 {lab=va}
+N 540 -720 660 -720 {lab=sb}
+N 660 -720 660 -640 {lab=sb}
+N 660 -580 660 -440 {lab=rtbm}
+N 660 -380 660 -340 {lab=vb}
+N 660 -340 760 -340 {lab=vb}
 N 0 -260 0 -180 {lab=va}
 N 440 -260 440 -180 {lab=va}
 N 0 -120 0 20 {lab=r0m}
@@ -64,12 +86,21 @@ C {sg13g2_pr/rhigh.sym} 440 -150 0 0 {name=R1h value=289.1k w=4.7e-6 l=990.5e-6 
 C {sg13g2_pr/rsil.sym} 440 50 0 0 {name=R1s value=52.36k w=1e-6 l=7554e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 880 -150 0 0 {name=Routh value=100.3k w=4.7e-6 l=343.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 880 50 0 0 {name=Routs value=17.81k w=1e-6 l=2569e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 220 -610 0 0 {name=Rtah value=8.41k w=4.7e-6 l=28.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 220 -410 0 0 {name=Rtas value=3.92k w=1e-6 l=565e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 660 -610 0 0 {name=Rtbh value=8.41k w=4.7e-6 l=28.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 660 -410 0 0 {name=Rtbs value=3.92k w=1e-6 l=565e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1400 -150 0 0 {name=Rdh[1:0] value=14.59k w=4.7e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 1400 50 0 0 {name=Rds[3:0] value=702 w=1e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 220 -510 0 0 {name=l4 lab=rtam}
+C {lab_wire.sym} 660 -510 0 0 {name=l5 lab=rtbm}
 C {lab_wire.sym} 0 -50 0 0 {name=l1 lab=r0m}
 C {lab_wire.sym} 440 -50 0 0 {name=l2 lab=r1m}
 C {lab_wire.sym} 880 -50 0 0 {name=l3 lab=routm}
+C {iopin.sym} 100 -720 0 1 {name=p5 lab=sa}
+C {iopin.sym} 540 -720 0 1 {name=p6 lab=sb}
 C {iopin.sym} -120 -260 0 1 {name=p1 lab=va}
+C {iopin.sym} 760 -340 0 0 {name=p7 lab=vb}
 C {iopin.sym} -120 140 0 1 {name=p2 lab=q1}
 C {iopin.sym} 1040 -260 0 0 {name=p3 lab=vref}
 C {iopin.sym} -120 200 0 1 {name=p4 lab=vss}

@@ -7,7 +7,7 @@ E {}
 T {regular array typed out by scripts/gen_schematics.tcl, edit that file} -40 -220 0 0 0.25 0.25 {}
 T {5-bit steered trim current} -40 -180 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mu4[15:0] w=0.5u l=40u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-T {unit 1/270 of M1, about 10 nA, one LSB about 0.12 mV at va} 40 -70 0 0 0.2 0.2 {}
+T {unit 1/270 of M1, about 10 nA, one LSB about 0.12 mV on Rt} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=u4}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
@@ -19,8 +19,8 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pc}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=u4}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=Msa4 w=0.5u l=0.5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-T {bit 1 steers through M5, which lowers va} 840 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 30 0 1 {name=l9 lab=da}
+T {bit 1 steers through Rta, which lowers va} 840 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 30 0 1 {name=l9 lab=sa}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=t4_b}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=s4}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 380 260 0 0 {name=l22 lab=pc}
 C {lab_pin.sym} 420 230 0 1 {name=l23 lab=u3}
 C {lab_pin.sym} 420 260 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 260 0 0 {name=Msa3 w=0.5u l=0.5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 290 0 1 {name=l25 lab=da}
+C {lab_pin.sym} 820 290 0 1 {name=l25 lab=sa}
 C {lab_pin.sym} 780 260 0 0 {name=l26 lab=t3_b}
 C {lab_pin.sym} 820 230 0 1 {name=l27 lab=s3}
 C {lab_pin.sym} 820 260 0 1 {name=l28 lab=vdd}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 380 520 0 0 {name=l38 lab=pc}
 C {lab_pin.sym} 420 490 0 1 {name=l39 lab=u2}
 C {lab_pin.sym} 420 520 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 520 0 0 {name=Msa2 w=0.5u l=0.5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 550 0 1 {name=l41 lab=da}
+C {lab_pin.sym} 820 550 0 1 {name=l41 lab=sa}
 C {lab_pin.sym} 780 520 0 0 {name=l42 lab=t2_b}
 C {lab_pin.sym} 820 490 0 1 {name=l43 lab=s2}
 C {lab_pin.sym} 820 520 0 1 {name=l44 lab=vdd}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 380 780 0 0 {name=l54 lab=pc}
 C {lab_pin.sym} 420 750 0 1 {name=l55 lab=u1}
 C {lab_pin.sym} 420 780 0 1 {name=l56 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 780 0 0 {name=Msa1 w=0.5u l=0.5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 810 0 1 {name=l57 lab=da}
+C {lab_pin.sym} 820 810 0 1 {name=l57 lab=sa}
 C {lab_pin.sym} 780 780 0 0 {name=l58 lab=t1_b}
 C {lab_pin.sym} 820 750 0 1 {name=l59 lab=s1}
 C {lab_pin.sym} 820 780 0 1 {name=l60 lab=vdd}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 380 1040 0 0 {name=l70 lab=pc}
 C {lab_pin.sym} 420 1010 0 1 {name=l71 lab=u0}
 C {lab_pin.sym} 420 1040 0 1 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1040 0 0 {name=Msa0 w=0.5u l=0.5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 820 1070 0 1 {name=l73 lab=da}
+C {lab_pin.sym} 820 1070 0 1 {name=l73 lab=sa}
 C {lab_pin.sym} 780 1040 0 0 {name=l74 lab=t0_b}
 C {lab_pin.sym} 820 1010 0 1 {name=l75 lab=s0}
 C {lab_pin.sym} 820 1040 0 1 {name=l76 lab=vdd}
@@ -111,13 +111,13 @@ C {lab_pin.sym} 1180 1040 0 0 {name=l78 lab=t0}
 C {lab_pin.sym} 1220 1010 0 1 {name=l79 lab=s0}
 C {lab_pin.sym} 1220 1040 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=Mub1[15:0] w=0.5u l=40u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-T {branch B: 16 units through M6} 40 1230 0 0 0.2 0.2 {}
+T {branch B: 16 units through Rtb} 40 1230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1330 0 1 {name=l81 lab=ub1}
 C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=pg}
 C {lab_pin.sym} 20 1270 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 20 1300 0 1 {name=l84 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1300 0 0 {name=Mcb1[15:0] w=0.5u l=5u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-C {lab_pin.sym} 420 1330 0 1 {name=l85 lab=db}
+C {lab_pin.sym} 420 1330 0 1 {name=l85 lab=sb}
 C {lab_pin.sym} 380 1300 0 0 {name=l86 lab=pc}
 C {lab_pin.sym} 420 1270 0 1 {name=l87 lab=ub1}
 C {lab_pin.sym} 420 1300 0 1 {name=l88 lab=vdd}
@@ -142,8 +142,8 @@ C {iopin.sym} 1800 20 0 0 {name=p7 lab=t3_b}
 C {iopin.sym} 1800 40 0 0 {name=p8 lab=t2_b}
 C {iopin.sym} 1800 60 0 0 {name=p9 lab=t1_b}
 C {iopin.sym} 1800 80 0 0 {name=p10 lab=t0_b}
-C {iopin.sym} 1800 100 0 0 {name=p11 lab=da}
-C {iopin.sym} 1800 120 0 0 {name=p12 lab=db}
+C {iopin.sym} 1800 100 0 0 {name=p11 lab=sa}
+C {iopin.sym} 1800 120 0 0 {name=p12 lab=sb}
 C {iopin.sym} 1800 140 0 0 {name=p13 lab=va}
 C {iopin.sym} 1800 160 0 0 {name=p14 lab=vb}
 C {iopin.sym} 1800 180 0 0 {name=p15 lab=pg}

@@ -1,6 +1,6 @@
 # pawgap
 
-pawgap is a self-calibrating, curvature-compensated current-mode bandgap reference for IHP SG13G2. It delivers 1.000 V to the reference buffer of the sensor ADC in a wearable body-temperature patch (10 Mohm in parallel with 2 pF) and runs straight from a 2.4 V to 3.6 V battery over -40 C to 105 C. Two diode-connected npn13G2 arrays (32 and 256 units) are clamped to the same voltage by a self-biased wide-swing cascode mirror with no op-amp. The PTAT current dVBE/R0 and the CTAT current VBE/R1 add in one branch, and three times that current flows into Rout. R1 and Rout hold 15 % of their resistance in rsil against rhigh, which bends Vref against the curvature of VBE. At power-up a successive-approximation FSM trims a 5-bit PMOS current until the two clamped nodes are equal, then powers its comparator down. The npn array, the mirror, the resistors and the trim DAC are drawn in Magic, and every row is judged on their extraction.
+pawgap is a self-calibrating, curvature-compensated current-mode bandgap reference for IHP SG13G2. It delivers 1.000 V to the reference buffer of the sensor ADC in a wearable body-temperature patch (10 Mohm in parallel with 2 pF) and runs straight from a 2.4 V to 3.6 V battery over -40 C to 105 C. Two diode-connected npn13G2 arrays (32 and 256 units) are clamped to the same voltage by a self-biased wide-swing cascode mirror with no op-amp. The PTAT current dVBE/R0 and the CTAT current VBE/R1 add in one branch, and three times that current flows into Rout. R1 and Rout hold 15 % of their resistance in rsil against rhigh, which bends Vref against the curvature of VBE. At power-up a successive-approximation FSM trims a 5-bit PMOS current until the two clamped nodes are equal, then powers its comparator down. The clamp sources reach the two nodes through matched resistors Rt, and the trim current enters below the clamp pair, so a step is Iu Rt and stays flat over temperature like the threshold offset that it cancels. The npn array, the mirror, the resistors and the trim DAC are drawn in Magic, and every row is judged on their extraction.
 
 The technique follows "Bandgap voltage reference for IRFPA readout integrated circuit" (Zhao Gongyuan, Zhao Yiqiang, Infrared and Laser Engineering, vol. 44, no. 9, 2015), sections 2.2 and 2.3.
 
@@ -11,7 +11,7 @@ The technique follows "Bandgap voltage reference for IRFPA readout integrated ci
       │        pawgap_mirror: M1 M2 M3 (3 units), PMOS cascodes   │
  pawgap_start ─▶ pg  │                       │              pawgap_trim
       │        NMOS cascodes, clamp pair M5 M6│              31 units, steered
-      │              │ va                    │ vb            through M5 or into va
+      │           Rta│ va                 Rtb│ vb            through Rta or into va
       │  pawgap_res: R1 ──┤ R0               │                   │
       │              │    pawgap_npn: Q1 (256)  Q2 (32)          ▼ 3 I
       │              vss                                  vref ── Rout ── vss
@@ -116,7 +116,7 @@ The npn array, the cascode mirror, the resistor arrays and the trim DAC are draw
 |---|---|---|---|
 | pawgap_npn | 32 Q2 units among 256 Q1 units in 3 by 3 tiles with Q2 at each centre, one centroid, a ring of 76 dummies | 184 um by 110 um | Q1/Q2 area seen by dVBE, 8.000 within 0.02 % |
 | pawgap_mirror | M3, M1, M2 fingers in the pattern D M3 M1 M3 M2 M3 M3 M2 M3 M1 M3 D with their cascodes, M5 and M6 as A B B A A B B A with dummies | 220 um by 142 um | I(vref)/(3 I(va)) within 0.007 % |
-| pawgap_res | rhigh segments of 50 um and rsil segments of 100 um, the three resistors interleaved about one centroid, dummies at both ends | 206 um by 179 um | Rout/R1 and Rout/R0 within 0.31 % of the schematic |
+| pawgap_res | rhigh segments of 50 um and rsil segments of 100 um, the five resistors interleaved about one centroid with Rta and Rtb mirrored about it, dummies at both ends | 234 um by 191 um | Rout/R1, Rout/R0, Rt/Rout and Rta/Rtb within 0.31 % of the schematic |
 | pawgap_trim | one column of 71 unit rows, each unit with its cascode beside it, every bit and both fixed groups with their centroid on the middle row, dummy rows at both ends and beside the two inner tie rows | 86 um by 121 um | worst step within 0.18 %, 0.12 % and 0.31 % of an LSB |
 
 ![npn array](doc/img/pawgap_npn_layout.png)
@@ -173,7 +173,7 @@ The subcircuit is `pawgap vref done trim4 trim3 trim2 trim1 trim0 clk rst_n vdd 
 
 ## Calibration
 
-After rst_n and ready are both high (each synchronised by two flip-flops), the FSM spends 16 cycles settling, auto-zeroes the preamp for 4, tries each bit from the top for 4 cycles and finishes in 10, so done rises on the 50th clock edge after the later release. The synchronisers take 3 of the 16 settling cycles, so the preamp is enabled for 13 cycles before auto-zero. The finish waits 10 cycles because switching the preamp off kicks Vref by about 0.5 % for 3 us, so Vref has settled when done rises. A trim bit of 1 steers its units through M5, which lowers va, and comp = 1 means va > vb at the strobe, so a bit is kept while comp is 1. One LSB moves va - vb by 0.13 mV to 0.16 mV.
+After rst_n and ready are both high (each synchronised by two flip-flops), the FSM spends 16 cycles settling, auto-zeroes the preamp for 4, tries each bit from the top for 4 cycles and finishes in 10, so done rises on the 50th clock edge after the later release. The synchronisers take 3 of the 16 settling cycles, so the preamp is enabled for 13 cycles before auto-zero. The finish waits 10 cycles because switching the preamp off kicks Vref by about 0.5 % for 3 us, so Vref has settled when done rises. A trim bit of 1 steers its units into the source of M5 and through Rta, which lowers va, and comp = 1 means va > vb at the strobe, so a bit is kept while comp is 1. One LSB moves va - vb by 0.13 mV to 0.16 mV.
 
 pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VBE, VGS and VSG stack, with no hysteresis and no filter. Until done, any synchronised low of ready returns the code to 16 and restarts the search. hold falls when the core current stops, when the injector runs, or when vdd drops below a lower stack threshold (1.45 V at ss_cold, 1.25 V at tt and 0.95 V at ff_hot), far below ready's. After done, the FSM restarts only when hold has been low for 32 cycles, or on rst_n, so a battery droop keeps the code while a brown-out recalibrates.
 
@@ -209,7 +209,6 @@ pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VB
 ## Known limits of this version
 
 - The drift after calibration on mismatch samples reaches 75 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples (`make model-records`) 82, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
-- A threshold offset of M5 that the search cancels at 27 C still moves the drift by about 5 ppm/C per mV, because the trim step follows gm5. A resistor in each clamp source would make the step flat.
 - The raw ready threshold sits 0.05 V to 0.2 V below the supply at which the core regulates, so on a slow battery ramp at ff_hot the search runs at about 1.86 V, where the core has not quite settled; the clamp still ends within its row there.
 - The preamplifier's bias follows the battery, so its gain falls at low battery. The comparator's offset after auto-zero is 0.075 mV one sigma at ff_hot against 0.051 mV at tt (comparator bench, 20 samples of CI's draw; the ff_hot figure from `signoff sim signoff/pawgap.toml comp --corner ff_hot`, as CI runs the samples at tt only).
 - The core rejects the supply by only 27 dB at 100 kHz, so a 200 mV droop with 1 us edges moves Vref by about 0.7 % for a few microseconds.

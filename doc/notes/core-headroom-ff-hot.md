@@ -23,3 +23,19 @@ At ss MOS with res bcs, -40 C and 2.4 V the least margin was 48.0 mV, on M5c (he
 | tt, res bcs, hbt wcs | 135.9 mV | 128.2 mV |
 
 On the same copy, at the three corners, drift, line, PSRR and loop gain moved by little: drift 21.74, 36.59 and 36.84 ppm/C (21.77, 36.61 and 36.79 in CI), line 0.141, 0.159 and 0.202 mV (0.139, 0.158 and 0.190), PSRR at 1 kHz at least 63.1 dB, loop gain 0.151, 0.105 and 0.183 (0.142, 0.116 and 0.187), and the core starts at every corner. `signoff run signoff/pawgap_mirror.toml` and `signoff/pawgap_trim.toml` end with SIGNOFF PASS.
+
+## Rt in the clamp sources
+
+The source resistors Rta and Rtb (see the note on the clamp offset drift) drop about 36 mV, which M5c and M2c lose. Rb1 went from 65.0 um to 53.0 um (about 75 kohm), so that pc rises by about the same amount; Rb2 stays at 65.0 um, because the margin of M5 and M6 is the least at ff_hot. Headroom bench on the drawn blocks, least margin over 2.4 V, 3.3 V and 3.6 V:
+
+| Corner | Rb1 65.0 um, no Rt | Rb1 53.0 um with Rt |
+|---|---|---|
+| tt | 129.1 mV | 96.5 mV |
+| ss_cold | 124.3 mV | 120.0 mV |
+| ff_hot | 83.5 mV | 64.3 mV |
+| ss, -40 C, 2.4 V, res bcs | 68.2 mV | 69.3 mV |
+| ff, 105 C, 3.6 V, res wcs | 90.3 mV | 72.7 mV |
+| ff, 105 C, 2.4 V | 83.5 mV | 64.3 mV |
+| ss, -40 C, 3.6 V | 157.1 mV | 120.2 mV |
+
+M1 to M3 now set the margin at ff_hot, and M2c at the slow crossing. The tt and res/hbt crossings were not run again.

@@ -1,7 +1,34 @@
 # Clamp offset and drift after the search
 
-The bench `offset_drift` runs the drift bench twice, once as drawn and once with the threshold of every M5 finger raised by 2 mV, and repeats the search at 27 C each time. At tt the drift moved from 21.8 to 11.2 ppm/C, a change of 10.5 ppm/C against the 2 ppm/C row (extracted npn, mirror and resistors).
+The bench `offset_drift` runs the drift bench twice, once as drawn and once with the threshold of every M5 finger raised by 2 mV, and repeats the search at 27 C each time. The row drift_clamp_offset holds the change of the drift to 2 ppm/C.
 
-The cause is the trim step. A bit steers Iu through M5, so the step at the clamp is Iu/gm5, and gm5 follows the branch current and 1/T in weak inversion, while a threshold offset is flat. A code that cancels 2 mV at 27 C leaves about a quarter of it at the ends of the range, which Vref sees at about 0.5 % per mV of clamp offset. Note that 2 mV is about nine sigma of the M5/M6 pair (0.22 mV), so a typical part sees a fifth of this. The drift rows on the mismatch samples show the same residual mixed with the npn and resistor terms.
+## Cause
 
-The fix that the architecture leaves is a resistor Rt in each clamp source, with the trim current flowing through it, so that the step becomes Iu Rt and follows the resistor instead of gm5. That changes the drawn mirror and the headroom at ss_cold, and is not made in this version. The row stays listed with its figure.
+In the first design a trim bit steered its units into the drain of M5, so the step at the clamp was Iu/gm5. In weak inversion gm5 follows I/T, so the step grew with temperature while a threshold offset is flat. A code that cancelled 2 mV at 27 C left about a quarter of it at the ends of the range, and Vref sees about 0.5 % per mV of clamp offset. The drift moved by 10.5, 12.0 and 10.9 ppm/C at tt, ss_cold and ff_hot (extracted npn, mirror and resistors, CI of commit 6072e10).
+
+## Fix
+
+Each clamp source now reaches its node through a resistor in pawgap_res (Rta from sa to va, Rtb from sb to vb, about 12.4 kohm each), and the trim units are injected at the source of M5 instead of its drain. The M5 and M6 currents no longer depend on the code, so the step is Iu Rt and carries no gm term. The unit current follows M1 and the resistors follow Rout, so the step is flat if Iu/I and Rt/Rout are flat.
+
+Iu/I is not flat. The 0.5 um wide units run about 16 % weaker at 105 C than at -40 C against M1 at the same current (narrow-width threshold shift, dc sweep of one unit against M1 at 2.85 uA, tt). The share does not depend on the MOS corner. Rt therefore holds 32 % of its value in rsil, against 15 % in Rout, which gives it a temperature coefficient about 1,100 ppm/C above that of Rout.
+
+The common drop I Rt is about 36 mV and falls on M5c and M2c. Rb1 is shortened from 65 um to 53 um so that pc rises by about the same amount. Rb2 keeps 65 um, because M5 and M6 have the least margin at ff_hot.
+
+## Attempts
+
+Every figure below is the row's change of drift at 3.3 V, in ppm/C.
+
+| Attempt | Change | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| 0 | steps through M5 (first design) | 10.5 | 12.0 | 10.9 | extracted, CI of 6072e10 |
+| 1 | Rt with the rsil share of Rout (15 %), units unchanged | 7.3 |  |  | schematic |
+| 2 | as 1 with units 2 um by 40 um (four times the current) | 2.3 | 2.4 | 1.8 | schematic |
+| 3 | Rt with 36 % rsil, units unchanged | 1.6 | 0.52 | 3.1 | schematic |
+| 4 | Rt with 30 % rsil and Rb1 53 um | 0.92 | 1.9 | 0.26 | schematic |
+| 5 | Rt with 32 % rsil and Rb1 53 um (built) | 0.09 | 0.98 | 0.99 | extracted, `signoff sim` of each corner |
+
+Attempt 2 quadruples the trim current that enters va and vb, which moves Vref to 0.83 V and the nominal drift to 80 ppm/C. It would need the core recentred and was dropped. Units of 1 um by 80 um, with the current of the present ones but a smaller narrow-width shift, moved the nominal drift to 89 ppm/C for the same reason. Attempts 3 and 4 bracket the rsil share.
+
+## Effect on other rows
+
+With attempt 5, at tt on the extracted core, the least headroom is 96.5 mV (ss_cold 120 mV, ff_hot 64.3 mV, and 69.3 mV at ss MOS with res bcs, -40 C and 2.4 V). The positive-feedback gain of the loop rises from 0.151 to 0.294 at tt (0.230 at ss_cold, 0.348 at ff_hot), because Rt degenerates the clamp pair. The trimmed Vref error on CI's 20 samples is 1.32 %, 1.80 % and 1.68 %, and the worst drift after the search is 42.3, 57.2 and 66.4 ppm/C (75.1 at ff_hot before), because the threshold offsets of M5 and M6 now cancel flat.
