@@ -2,10 +2,10 @@
 
 * sizes of the schematic, for the reference copy
 .param rhigh_w=4.7u rsil_w=1u
-.param r0h_l=194.75u r0s_l=90.8u
-.param r1h_l=990.5u r1s_l=7554u
-.param routh_l=343.6u routs_l=2569u
-.param rth_l=28.8u rts_l=565u
+.param r0h_l=222.2u r0s_l=103.6u
+.param r1h_l=1139u r1s_l=8687u
+.param routh_l=396u routs_l=2961u
+.param rth_l=33.1u rts_l=650u
 
 Vvdd vdd 0 {vdd}
 

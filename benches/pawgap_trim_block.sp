@@ -4,11 +4,11 @@ Vvdd vdd 0 {vdd}
 
 Xdut t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa sb va vb pg pc vdd 0 pawgap_trim
 
-* bias branch of the mirror: M1, its cascode and Rb1 at 3 uA
+* bias branch of the mirror: M1, its cascode and Rb1 at 2.5 uA
 XM1 d1 pg vdd vdd sg13_hv_pmos w=70u l=14u ng=2 m=1
 XM1c pg pc d1 vdd sg13_hv_pmos w=80u l=2u ng=1 m=1
-XRb1 pg pc 0 rhigh w=1e-6 l=53.0e-6 b=0 m=1
-Iref pc 0 3u
+XRb1 pg pc 0 rhigh w=1e-6 l=61.0e-6 b=0 m=1
+Iref pc 0 2.5u
 
 * outputs held near the clamped level of the core
 Vsa sa 0 0.65

@@ -63,7 +63,8 @@ means that the run is not built yet; both stand in ``signoff/pending``.
        100 us late, ``vdip`` with a dip to 0.5 V after done that must give a second done, and
        ``droop`` with a 200 mV droop and a dip to 2.0 V in which nothing restarts. The FSM bench
        checks that no strobe or code change happens while ready is low.
-     - done; dvddlate_current (22.3 uA at ff_hot against the project's 20 uA) listed
+     - done; dvddlate_current reads 19.3 uA at ff_hot (22.3 uA before every core resistor was
+       made 15 % longer)
    * - 6
      - Without NMOS cascodes on the clamp pair, line and PSRR rest on gm5 ro5 alone.
      - high
@@ -71,8 +72,9 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - ``headroom`` bench: VDS - VDSAT of every conducting device of the mirror, found by its nets
        in the schematic or the extraction, at 2.4 V, 3.3 V and 3.6 V at every corner, row
        core_headroom (50 mV). psrr and line at every corner. At the crossing of ss MOS with res
-       bcs the least margin was 48.0 mV on M5c. With Rt in the clamp sources, Rb1 53 um and Rb2
-       65 um, it is 69.3 mV, with 64.3 mV the least at the three corners (ff_hot, extracted).
+       bcs the least margin was 48.0 mV on M5c. With Rt in the clamp sources and Rb1 shortened
+       by its drop it is 69.3 mV, with 64.3 mV the least at the three corners (ff_hot, extracted).
+       With every resistor 15 % longer, the three corners give 98.0, 121.1 and 66.2 mV.
      - done
    * - 7
      - M3 against M1 reaches Vref one for one, and weak inversion makes the mismatch large.

@@ -42,9 +42,9 @@ set mirror_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 35 l 14 nf 1 top
 set pcas_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 40 l 2 nf 1 topc 0 botc 1 {*}$opts]
 set clamp_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 25 l 10 nf 1 topc 0 botc 1 {*}$opts]
 set ncas_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 20 l 2 nf 1 topc 1 botc 0 {*}$opts]
-# Rb1 and Rb2: 53 um and 65 um of rhigh, about 75 and 92 kohm (see the schematic)
-set rb1_l 53.0
-set rb2_l 65.0
+# Rb1 and Rb2: 61 um and 74.75 um of rhigh, about 86 and 106 kohm (see the schematic)
+set rb1_l 61.0
+set rb2_l 74.75
 set rb1_cell [magic::gencell_makecell sg13g2::rhigh w 1 l $rb1_l bar 0 guard 1 doports 0]
 set rb2_cell [magic::gencell_makecell sg13g2::rhigh w 1 l $rb2_l bar 0 guard 1 doports 0]
 load pawgap_mirror

@@ -4,16 +4,16 @@
 set rhigh_width 4.7
 set rsil_width 1.0
 array set total {
-    r0h 194.75
-    r1h 990.5
-    routh 343.6
-    rtah 28.8
-    rtbh 28.8
-    r0s 90.8
-    r1s 7554.0
-    routs 2569.0
-    rtas 565.0
-    rtbs 565.0
+    r0h 222.2
+    r1h 1139.0
+    routh 396.0
+    rtah 33.1
+    rtbh 33.1
+    r0s 103.6
+    r1s 8687.0
+    routs 2961.0
+    rtas 650.0
+    rtbs 650.0
 }
 
 # Segments and spacing, um

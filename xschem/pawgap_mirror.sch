@@ -6,10 +6,10 @@ S {}
 E {}
 T {pawgap_mirror: cascode mirror and clamp pair} -60 -400 0 0 0.5 0.5 {}
 T {980 um2 units keep M3/M1 near 0.18 % one sigma in weak inversion.} 180 -160 0 0 0.2 0.2 {}
-T {W/L 5 holds VSG near 0.9 V at 2.7 uA.} 180 -135 0 0 0.2 0.2 {}
+T {W/L 5 holds VSG near 0.9 V at 2.5 uA.} 180 -135 0 0 0.2 0.2 {}
 T {W/L 40 puts VSG near threshold, so M1 to M3 stay above} 180 -15 0 0 0.2 0.2 {}
 T {VDSAT at ff_hot.} 180 5 0 0 0.2 0.2 {}
-T {Rb1 about 75 kohm, Rb2 about 92 kohm. Rb2 sets the drain margin of M5, M6,} 180 95 0 0 0.2 0.2 {}
+T {Rb1 about 86 kohm, Rb2 about 106 kohm. Rb2 sets the drain margin of M5, M6,} 180 95 0 0 0.2 0.2 {}
 T {and Rb1 is shorter by the drop on Rt, which M5c and M2c would lose.} 180 115 0 0 0.2 0.2 {}
 T {W/L 40 leaves VDS of M5 and M6 above VDSAT.} 180 240 0 0 0.2 0.2 {}
 T {1000 um2 each holds the M5/M6 offset near 0.22 mV one sigma.} 180 390 0 0 0.2 0.2 {}
@@ -104,8 +104,8 @@ C {lab_pin.sym} 1470 0 0 1 {name=l14 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=M3cc l=2u w=80u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=l15 lab=pc}
 C {lab_pin.sym} 1720 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/rhigh.sym} 20 120 0 0 {name=Rb1 w=1e-6 l=53.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=75k}
-C {sg13g2_pr/rhigh.sym} 720 120 0 0 {name=Rb2 w=1e-6 l=65.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=92k}
+C {sg13g2_pr/rhigh.sym} 20 120 0 0 {name=Rb1 w=1e-6 l=61.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=86k}
+C {sg13g2_pr/rhigh.sym} 720 120 0 0 {name=Rb2 w=1e-6 l=74.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=106k}
 C {lab_pin.sym} 660 60 0 0 {name=l17 lab=nc}
 C {lab_pin.sym} 660 185 0 0 {name=l18 lab=ng}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M5c l=2u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -7,7 +7,8 @@ E {}
 T {Resistors of the bandgap core} -120 -900 0 0 0.4 0.4 {}
 T {Each resistor is rhigh in series with rsil, whose temperature coefficients have opposite signs.
 The layout builds every rhigh part from 4.7 um by 50 um segments in one interleaved array,
-and every rsil part from 1 um by 100 um segments in a second one.} -120 -850 0 0 0.2 0.2 {}
+and every rsil part from 1 um by 100 um segments in a second one.
+The values set a branch current near 2.5 uA at 27 C, so the battery current stays below 20 uA at ff, 105 C, 3.6 V.} -120 -850 0 0 0.2 0.2 {}
 T {clamp sources} 200 -760 0 0 0.3 0.3 {}
 T {PTAT branch} -20 -300 0 0 0.3 0.3 {}
 T {CTAT bypass} 420 -300 0 0 0.3 0.3 {}
@@ -15,8 +16,8 @@ T {output} 860 -300 0 0 0.3 0.3 {}
 T {dummies} 1380 -300 0 0 0.3 0.3 {}
 T {Sets the trim step Iu*Rt.
 Same width as Routh, so the
-step follows Rout. 135 um2:
-0.43 % one sigma} 370 -650 0 0 0.2 0.2 {}
+step follows Rout. 156 um2:
+0.40 % one sigma} 370 -650 0 0 0.2 0.2 {}
 T {32 % of Rt in rsil, above the
 share of Rout, cancels the
 drift of the trim unit current} 370 -440 0 0 0.2 0.2 {}
@@ -27,16 +28,16 @@ T {Same rsil share as Rta} 810 -440 0 0 0.2 0.2 {}
 T {Sets the PTAT weight Rout/R0.
 Same width as R1h and Routh, so both
 weights are ratios of matched rhigh.
-912 um2: 0.17 % one sigma} 150 -190 0 0 0.2 0.2 {}
+1044 um2: 0.16 % one sigma} 150 -190 0 0 0.2 0.2 {}
 T {About 1 % of R0 in rsil,
 the second curvature knob} 150 20 0 0 0.2 0.2 {}
 T {Sets the CTAT weight Rout/R1.
-4655 um2: 0.07 % one sigma} 590 -190 0 0 0.2 0.2 {}
+5353 um2: 0.07 % one sigma} 590 -190 0 0 0.2 0.2 {}
 T {15 % of R1 in rsil bends
 Vref against the curvature
 of VBE} 590 20 0 0 0.2 0.2 {}
 T {Vref follows Rout one for one.
-1615 um2: 0.12 % one sigma} 1030 -190 0 0 0.2 0.2 {}
+1861 um2: 0.11 % one sigma} 1030 -190 0 0 0.2 0.2 {}
 T {15 % of Rout in rsil,
 the same share as R1} 1030 20 0 0 0.2 0.2 {}
 T {One 50 um segment at
@@ -80,16 +81,16 @@ N -120 200 440 200 {lab=vss}
 N 440 200 880 200 {lab=vss}
 N 880 200 1340 200 {lab=vss}
 N 1340 200 1400 200 {lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 -150 0 0 {name=R0h value=56.87k w=4.7e-6 l=194.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 50 0 0 {name=R0s value=638 w=1e-6 l=90.8e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 440 -150 0 0 {name=R1h value=289.1k w=4.7e-6 l=990.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 440 50 0 0 {name=R1s value=52.36k w=1e-6 l=7554e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 880 -150 0 0 {name=Routh value=100.3k w=4.7e-6 l=343.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 880 50 0 0 {name=Routs value=17.81k w=1e-6 l=2569e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 220 -610 0 0 {name=Rtah value=8.41k w=4.7e-6 l=28.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 220 -410 0 0 {name=Rtas value=3.92k w=1e-6 l=565e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 660 -610 0 0 {name=Rtbh value=8.41k w=4.7e-6 l=28.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 660 -410 0 0 {name=Rtbs value=3.92k w=1e-6 l=565e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -150 0 0 {name=R0h value=64.9k w=4.7e-6 l=222.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 50 0 0 {name=R0s value=728 w=1e-6 l=103.6e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 440 -150 0 0 {name=R1h value=332.5k w=4.7e-6 l=1139e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 440 50 0 0 {name=R1s value=60.21k w=1e-6 l=8687e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 880 -150 0 0 {name=Routh value=115.6k w=4.7e-6 l=396e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 880 50 0 0 {name=Routs value=20.53k w=1e-6 l=2961e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 220 -610 0 0 {name=Rtah value=9.67k w=4.7e-6 l=33.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 220 -410 0 0 {name=Rtas value=4.51k w=1e-6 l=650e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 660 -610 0 0 {name=Rtbh value=9.67k w=4.7e-6 l=33.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 660 -410 0 0 {name=Rtbs value=4.51k w=1e-6 l=650e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1400 -150 0 0 {name=Rdh[1:0] value=14.59k w=4.7e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 1400 50 0 0 {name=Rds[3:0] value=702 w=1e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 220 -510 0 0 {name=l4 lab=rtam}

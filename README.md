@@ -213,4 +213,3 @@ pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VB
 - The preamplifier's bias follows the battery, so its gain falls at low battery. The comparator's offset after auto-zero is 0.075 mV one sigma at ff_hot against 0.051 mV at tt (comparator bench, 20 samples of CI's draw; the ff_hot figure from `signoff sim signoff/pawgap.toml comp --corner ff_hot`, as CI runs the samples at tt only).
 - The core rejects the supply by only 27 dB at 100 kHz, so a 200 mV droop with 1 us edges moves Vref by about 0.7 % for a few microseconds.
 - Vref peaks well above 1 V during the first microseconds of a start-up (reported by row startup_peak; 2.66 V at ss, -40 C, 3.6 V).
-- With the logic supply off, the battery current at ff_hot is the core's own 21.9 uA, over the project's 20 uA row at that corner; the specification bounds the supply current at tt only.

@@ -39,3 +39,5 @@ The source resistors Rta and Rtb (see the note on the clamp offset drift) drop a
 | ss, -40 C, 3.6 V | 157.1 mV | 120.2 mV |
 
 M1 to M3 now set the margin at ff_hot, and M2c at the slow crossing. The tt and res/hbt crossings were not run again.
+
+With every resistor 15 % longer (Rb1 61 um, Rb2 74.75 um; see the note on the battery current at ff_hot) the least margin is 98.0, 121.1 and 66.2 mV at tt, ss_cold and ff_hot.

@@ -32,3 +32,5 @@ Attempt 2 quadruples the trim current that enters va and vb, which moves Vref to
 ## Effect on other rows
 
 With attempt 5, at tt on the extracted core, the least headroom is 96.5 mV (ss_cold 120 mV, ff_hot 64.3 mV, and 69.3 mV at ss MOS with res bcs, -40 C and 2.4 V). The positive-feedback gain of the loop rises from 0.151 to 0.294 at tt (0.230 at ss_cold, 0.348 at ff_hot), because Rt degenerates the clamp pair. The trimmed Vref error on CI's 20 samples is 1.32 %, 1.80 % and 1.68 %, and the worst drift after the search is 42.3, 57.2 and 66.4 ppm/C (75.1 at ff_hot before), because the threshold offsets of M5 and M6 now cancel flat.
+
+Every resistor of the core was later made 15 % longer to lower the battery current at ff_hot (see the note on the battery current at ff_hot), so Rt is now about 14.3 kohm and Rb1 61 um, with the same drops. The row then reads 0.17, 1.08 and 0.63 ppm/C at tt, ss_cold and ff_hot (extracted, `signoff sim` of each corner, R0 1.1 % shorter than the plain scaling).
