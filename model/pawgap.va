@@ -81,7 +81,7 @@ module pawgap(vref, vdd, vss);
         r1 = r1h * fh + r1s * fs;
         rout = routh * fh + routs * fs;
 
-        // clamp offset from the trim current through M5
+        // clamp offset from the trim current through Rta
         share = unit * (1.0 + tcu * delta + tcu2 * delta * delta);
         offset = vos + vstep * pow(temperature / reference, pstep)
             * ln((1.0 + (trim_units / 2.0 + 0.5) * share) / (1.0 + code * share));

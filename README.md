@@ -208,7 +208,7 @@ pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VB
 
 ## Known limits of this version
 
-- The drift after calibration on mismatch samples reaches 75 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples (`make model-records`) 82, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
+- The drift after calibration on mismatch samples reaches 75 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples of the design before Rt and the longer resistors (`make model-records`, not run again since) 82, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
 - The raw ready threshold sits 0.05 V to 0.2 V below the supply at which the core regulates, so on a slow battery ramp at ff_hot the search runs at about 1.86 V, where the core has not quite settled; the clamp still ends within its row there.
 - The preamplifier's bias follows the battery, so its gain falls at low battery. The comparator's offset after auto-zero is 0.075 mV one sigma at ff_hot against 0.051 mV at tt (comparator bench, 20 samples of CI's draw; the ff_hot figure from `signoff sim signoff/pawgap.toml comp --corner ff_hot`, as CI runs the samples at tt only).
 - The core rejects the supply by only 27 dB at 100 kHz, so a 200 mV droop with 1 us edges moves Vref by about 0.7 % for a few microseconds.

@@ -17,6 +17,8 @@
 
 Every sample draws all twelve; `-only NAMES` keeps the others at nominal.
 
+The records below were made on the design before the clamp-source resistors Rt and the 15 % longer core resistors (commits fb6a648 and 1ef6d41), and were not run again on the present design. Its mismatch table would first need the mirror bench's va - vb spread with Rt drawn.
+
 ## Results, all groups drawn (run `make model-records`, 1,000 samples a corner)
 
 | Figure | tt, 3.3 V | ss_cold, 2.4 V | ff_hot, 3.6 V |

@@ -28,7 +28,7 @@ Each resistor is an rhigh part and an rsil part, each with the kit's coefficient
 
 R(T) = Rh (1 + TC1h dT + TC2h dT^2) + Rs (1 + TC1s dT + TC2s dT^2)
 
-The clamp holds va at VBE2 plus its offset, and the trim units steered through M5 move that offset by the ratio of the two clamp currents:
+The clamp holds va at VBE2 plus its offset, and the trim units steered into the source of M5 move that offset through Rta. The form below is close to linear in the code for the small unit share u, and PSTEP takes up the drift of the unit share:
 
 va - vb = VOS + VSTEP (T/Tr)^PSTEP ln((1 + 16 u) / (1 + code u))
 
@@ -70,7 +70,7 @@ The bench sweeps the extracted core from -40 C to 105 C in 5 C steps at codes 0,
 
 The figures come from `signoff sim signoff/pawgap.toml model --corner CORNER`, one corner at a time. The CPU time is that of the whole `signoff sim` call, including the extraction of the drawn blocks.
 
-The worst point sits at the hot end of code 0, where the clamp offset is largest and the trim step follows gm5 rather than a pure power of temperature.
+These figures are from the first design, whose trim step followed gm5, and the worst point sat at the hot end of code 0. With Rt in the clamp sources and every core resistor 15 % longer (commit 1ef6d41), err_mv is 0.540, 0.553 and 0.565 mV at tt, ss_cold and ff_hot (`signoff sim` of each corner).
 
 ## Planted fault
 
