@@ -15,9 +15,24 @@ The drift column repeats at 3.3 V whatever the crossing's supply, because the dr
 
 The comparator column and the ff, 105 C, 2.4 V start-up were run again after the comparator's input gates were made symmetric and its latch resized (see the notes on the comparator input gates and on the latch offset): `signoff sim signoff/pawgap_crossings.toml comp --corner CROSSING`, nominal devices, and the start-ups of CI's run of commit f47a7ac. At ss, -40 C, 3.6 V the comparator bench finds no threshold: the latch input level, a tap of the preamplifier's bias string, follows the battery up to 0.67 V, so on a 1.08 V dvdd the latch's input pair has only about 0.38 V of gate drive, and the larger NMOS pair now takes 339 ns to 440 ns to resolve, longer than the bench's 0.25 us strobe. The FSM holds the strobe for one 1 us clock cycle; a copy of the bench with that strobe (1 us high every 4 us) resolves every one of its 80 decisions within 440 ns and gives an offset of 0.000 mV, and the whole-circuit start-up there ends 0.011 mV off.
 
+## After Rt and the longer resistors
+
+With Rt in the clamp sources and every core resistor 15 % longer (commit 1ef6d41), these benches were run again at the crossings (`signoff sim signoff/pawgap_crossings.toml BENCH --corner CROSSING`, drawn blocks extracted). The other columns were not run again; CI runs the crossings' own rows.
+
+| Crossing | drift | headroom | loop gain (DC) |
+|---|---|---|---|
+| ss, -40 C, 3.6 V, wcs |  | 121.2 mV |  |
+| ff, 105 C, 2.4 V, bcs |  | 66.0 mV | 0.318 |
+| tt, res wcs, hbt bcs | 94.8 ppm/C | 99.1 mV |  |
+| tt, res bcs, hbt wcs | 99.7 ppm/C | 95.2 mV |  |
+| ss, -40 C, 2.4 V, res bcs | 63.2 ppm/C | 89.0 mV |  |
+| ff, 105 C, 3.6 V, res wcs | 66.4 ppm/C | 73.8 mV | 0.309 |
+
+The loop gain rose by about 0.15 at every corner, because Rt degenerates the clamp pair (see the note on the clamp offset drift).
+
 One case misses a row of the core:
 
-- The drift at the res and hbt crossings (96 and 100 ppm/C) and with the passives against the transistors (65 and 68 ppm/C). The resistor corner tilts the PTAT weight by itself, and only a slope trim, stored in fuses in a later version, can take it out. The cases are listed with their figures.
+- The drift at the res and hbt crossings (95 and 100 ppm/C) and with the passives against the transistors (63 and 66 ppm/C). The resistor corner tilts the PTAT weight by itself, and only a slope trim, stored in fuses in a later version, can take it out. The cases are listed with their figures.
 
 The headroom with ss MOS and res bcs at -40 C and 2.4 V was 48.0 mV against 50 mV, on M5c: the lower sheet raises the branch current while the slow MOS need more gate voltage. With Rb1 and Rb2 shortened from 67.57 um to 65.0 um it is 68.2 mV (see the note on the clamp pair at VDSAT at ff_hot); the headroom column above is from that change, the other columns from the runs before it.
 
