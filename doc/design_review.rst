@@ -34,16 +34,16 @@ means that the run is not built yet; both stand in ``signoff/pending``.
        the step is Iu Rt. Rt holds 32 % rsil to follow the unit current over temperature, and Rb1
        is shortened by the drop on Rt.
      - Bench ``offset_drift``: the drift bench with every M5 finger moved by 2 mV, row
-       drift_clamp_offset (2 ppm/C). Measured 0.09, 0.98 and 0.99 ppm/C at tt, ss_cold and
-       ff_hot (extracted, ``signoff sim`` of each corner), 10.5 ppm/C at tt before.
+       drift_clamp_offset (2 ppm/C). Measured 0.19, 1.21 and 0.58 ppm/C at tt, ss_cold and
+       ff_hot (extracted, CI), 10.5 ppm/C at tt before.
      - done
    * - 3
      - Resistor and HBT corners crossed against each other add instead of cancelling, to 45 to
        100 ppm/C.
      - high
      - None in this release. Only a slope trim removes it.
-     - Drift bench at the crossings in ``signoff/pawgap_crossings.toml``: 95.8 and 99.8 ppm/C at
-       the res and hbt crossings, 65.0 and 67.5 ppm/C with the passives against the transistors
+     - Drift bench at the crossings in ``signoff/pawgap_crossings.toml``: 94.8 and 99.7 ppm/C at
+       the res and hbt crossings, 63.2 and 66.4 ppm/C with the passives against the transistors
        (extracted). See the note on the crossings.
      - listed
    * - 4
@@ -149,8 +149,8 @@ means that the run is not built yet; both stand in ``signoff/pending``.
      - The npn array is twice as large. The slope from mismatch is 13 to 21 ppm/C one sigma, on
        top of the tilt that the resistor corners leave, so only a slope trim closes it.
      - Trim bench, drift and slope of each of 20 samples after the search, row drift_mismatch
-       (40 ppm/C) at every corner: 41.8, 56.8 and 75.1 ppm/C on CI's draw (extracted); 1,000
-       model samples in ``make model-records``.
+       (40 ppm/C) at every corner: 44.1, 58.0 and 70.3 ppm/C on CI's draw (extracted); 1,000
+       model samples of the earlier design in ``make model-records``.
      - open, listed
 
 Findings from the review of the first landing and of the revised plan:
@@ -209,8 +209,8 @@ Findings from the review of the first landing and of the revised plan:
      - high
      - pawgap_ready has a second output, hold, which needs core current, a released kick and
        vdd above a lower threshold, and the FSM restarts after done only when hold stays low for 32 cycles.
-     - Row droop_done and droop_code (done). Row droop_vref (0.1 %) reads 0.67 % at tt with 1 us
-       edges.
+     - Row droop_done and droop_code (done). Row droop_vref (0.1 %) reads 0.85, 1.25 and 0.68 %
+       at tt, ss_cold and ff_hot with 1 us edges (extracted).
      - code held, Vref row listed
    * - 20
      - The loop probe in vb read -42 to -47 dB against about -20 dB by hand, and the phase rule

@@ -25,88 +25,88 @@ The technique follows "Bandgap voltage reference for IRFPA readout integrated ci
 
 Each cell gives the worst value of the row at that corner over the supplies, temperatures and samples that the row names; the limit column gives the row's limit and unit. Cells are empty where the row is judged at other corners only. Rows that miss, and their reasons, are listed in `signoff/pending`.
 
-- The schematic columns come from `make sch-corners` (`signoff sim signoff/pawgap.toml startup drift trim psrr line coreup loop headroom --schematic`, every cell from its schematic), run on the circuits and benches of commit 6072e10, which the later commits leave as they are. In that run, sample 2 of the start-up at ss_cold stopped with "timestep too small" on a Q2 unit, so the schematic cell of clamp_after_cal_mismatch at ss_cold is empty; a copy of its deck with a 50 ns step limit ends 0.049 mV off (see the note on the npn timestep).
-- The extracted columns come from the `signoff run signoff/pawgap.toml` of CI on a clean clone of commit 6072e10, with the npn array, the mirror, the resistors and the trim DAC extracted from their drawn layouts and the start-up injector, ready detector, level shifters and comparator from their schematics. signoff marks these rows "on the schematic" because some cells are schematics.
+- The schematic columns come from `make sch-corners` (`signoff sim signoff/pawgap.toml startup drift trim psrr line coreup loop headroom --schematic`, every cell from its schematic), run on the circuits and benches of commit 1ef6d41, which the later commits leave as they are.
+- The extracted columns come from the `signoff run signoff/pawgap.toml` of CI on a clean clone of commit 343a0d2, with the npn array, the mirror, the resistors and the trim DAC extracted from their drawn layouts and the start-up injector, ready detector, level shifters and comparator from their schematics. signoff marks these rows "on the schematic" because some cells are schematics.
 - The model column comes from the equations of the Verilog-A model (`tclsh scripts/model_figures.tcl > build/model/figures.csv`, the same equations as `model/pawgap.va`) with the parameters that `make model` fits at each corner, calibrated with an ideal comparator; it is filled for the rows that the equations can give. Row model_agreement, in the extracted columns, is the largest difference between the compiled model and the transistors. `make model-records` draws 1,000 model samples a corner (see the note on the model records).
 - The comparator, FSM, flow and lone-resistor rows contain no drawn block; every other row of the extracted columns contains the core.
 - The table is written by `python3 scripts/readme_table.py build/sch VALUES build/model/figures.csv` from those runs.
 
 | Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot | Model tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| Vref error against 1.000 V after calibration, whole circuit on transistors, typical corner (function_tt, bench startup) | at most 2 % | 0.451 |  |  | 0.412 |  |  |  |
-| Vref error against 1.000 V after calibration, whole circuit on transistors, every corner (function_corners, bench startup) | at most 2 % | 0.451 | 0.956 | 0.956 | 0.412 | 0.947 | 1.07 | 0.413 / 0.878 / 1.02 |
-| Drift at 3.3 V, box method over -40 to 105 C, after calibration (drift, bench drift) | at most 40 ppm/C | 26.0 | 40.2 | 30.2 | 21.7 | 36.6 | 36.8 | 24.4 / 38.0 / 34.0 |
-| Drift at 3.3 V at the typical corner (stretch) (drift_typ, bench drift) | at most 12 ppm/C | 26.0 |  |  | 21.7 |  |  |  |
-| Vref error against 1.000 V after the search replayed at DC, 20 mismatch samples at 27 C (vref_trimmed, bench trim) | at most 2 % | 1.32 | 1.84 | 1.67 | 1.24 | 1.76 | 1.60 |  |
-| Vref error against 1.000 V at code 16, before the search, same 20 samples (reported) (vref_untrimmed, bench trim) | reported | 1.32 | 1.84 | 1.48 | 1.32 | 1.84 | 1.60 |  |
-| PSRR at 1 kHz at every corner and supply (psrr_1k, bench psrr) | at least 40 dB | 66.3 | 64.4 | 65.0 | 65.0 | 63.1 | 64.5 |  |
-| PSRR at 100 kHz at every corner and supply (stretch) (psrr_100k, bench psrr) | at least 30 dB | 28.7 | 26.7 | 30.8 | 27.5 | 25.6 | 29.7 |  |
-| Vref change over a supply sweep from 2.4 to 3.6 V (line_regulation, bench line) | at most 10 mV | 0.136 | 0.152 | 0.2 | 0.141 | 0.159 | 0.202 | 0.14 / 0.16 / 0.189 |
-| Supply current from vdd, calibrated, comparator off, typical corner at 27 C (supply_current, bench startup) | at most 20 uA | 15.2 |  |  | 15.1 |  |  |  |
+| Vref error against 1.000 V after calibration, whole circuit on transistors, typical corner (function_tt, bench startup) | at most 2 % | 0.55 |  |  | 0.524 |  |  |  |
+| Vref error against 1.000 V after calibration, whole circuit on transistors, every corner (function_corners, bench startup) | at most 2 % | 0.55 | 1.13 | 0.906 | 0.524 | 1.13 | 0.992 | 0.53 / 1.07 / 0.943 |
+| Drift at 3.3 V, box method over -40 to 105 C, after calibration (drift, bench drift) | at most 40 ppm/C | 25.7 | 39.3 | 30.9 | 22.1 | 36.3 | 36.4 | 24.8 / 38.9 / 34.1 |
+| Drift at 3.3 V at the typical corner (stretch) (drift_typ, bench drift) | at most 12 ppm/C | 25.7 |  |  | 22.1 |  |  |  |
+| Vref error against 1.000 V after the search replayed at DC, 20 mismatch samples at 27 C (vref_trimmed, bench trim) | at most 2 % | 1.33 | 1.90 | 1.54 | 1.22 | 1.78 | 1.30 |  |
+| Vref error against 1.000 V at code 16, before the search, same 20 samples (reported) (vref_untrimmed, bench trim) | reported | 1.33 | 1.90 | 1.40 | 1.33 | 1.89 | 1.26 |  |
+| PSRR at 1 kHz at every corner and supply (psrr_1k, bench psrr) | at least 40 dB | 63.6 | 61.8 | 62.1 | 62.3 | 60.5 | 61.6 |  |
+| PSRR at 100 kHz at every corner and supply (stretch) (psrr_100k, bench psrr) | at least 30 dB | 27.1 | 25.2 | 29.3 | 26.0 | 24.0 | 28.1 |  |
+| Vref change over a supply sweep from 2.4 to 3.6 V (line_regulation, bench line) | at most 10 mV | 0.167 | 0.185 | 0.253 | 0.174 | 0.195 | 0.256 | 0.175 / 0.196 / 0.256 |
+| Supply current from vdd, calibrated, comparator off, typical corner at 27 C (supply_current, bench startup) | at most 20 uA | 13.2 |  |  | 13.2 |  |  |  |
 | Clock cycles from the start of a 10 us supply ramp until calibration ends, nominal devices (cal_cycles, bench startup) | at most 100 cycles | 70.0 | 70.0 | 70.0 | 70.0 | 70.0 | 70.0 |  |
-| Time after the start of the supply ramp from which Vref stays within 0.5 % of its final value (settling, bench startup) | at most 150 us | 46.9 | 25.5 | 47.2 | 46.9 | 25.5 | 47.2 |  |
-| Largest difference between the Verilog-A model and the transistors on Vref over temperature (model_agreement, bench model) | at most 1 mV |  |  |  | 0.675 | 0.638 | 0.766 |  |
+| Time after the start of the supply ramp from which Vref stays within 0.5 % of its final value (settling, bench startup) | at most 150 us | 24.5 | 25.0 | 21.8 | 24.2 | 23.5 | 21.8 |  |
+| Largest difference between the Verilog-A model and the transistors on Vref over temperature (model_agreement, bench model) | at most 1 mV |  |  |  | 0.54 | 0.553 | 0.565 |  |
 | Phase margin of the core's loop gain (180 where the loop gain stays below 0 dB at every frequency) (core_stability, bench loop) | at least 45 deg | 180 | 180 | 180 | 180 | 180 | 180 |  |
-| Vref of the core alone at the end of a 1 ms supply ramp, code 16 (core_startup, bench coreup) | at least 0.95 and at most 1.05 V | 0.995 | 0.99 | 1.01 | 0.996 | 0.991 | 1.01 |  |
-| Start-up injector current once the core has started (each nA moves Vref by about 0.5 mV) (injector_off, bench coreup) | at most 1 nA | 1.24e-06 | 1.65e-10 | 0.000762 | 1.24e-06 | 1.65e-10 | 0.000762 |  |
+| Vref of the core alone at the end of a 1 ms supply ramp, code 16 (core_startup, bench coreup) | at least 0.95 and at most 1.05 V | 0.994 |  | 1.01 | 0.995 | 0.989 | 1.01 |  |
+| Start-up injector current once the core has started (each nA moves Vref by about 0.5 mV) (injector_off, bench coreup) | at most 1 nA | 1.31e-06 |  | 0.000786 | 1.31e-06 | 1.71e-10 | 0.000786 |  |
 | Failed checks of the self-checking FSM bench around the model (logic_bench, bench logic) | at most 0 failures |  |  |  | 0 |  |  |  |
 | FSM outputs that are unknown after reset in Icarus (logic_reset, bench logic) | at most 0 outputs |  |  |  | 0 |  |  |  |
 | Violations of the routed FSM (flow_drc, bench flow) | at most 0 violations |  |  |  | 0 |  |  |  |
 | Worst setup slack of the routed FSM at the slow and fast corners with a 5 % derate (flow_setup, bench flow) | at least 0 ns |  |  |  | 799 |  |  |  |
 | Worst hold slack of the routed FSM at the slow and fast corners with a 5 % derate (flow_hold, bench flow) | at least 0 ns |  |  |  | 0.13 |  |  |  |
-| abs(va - vb) after calibration in the whole-circuit start-up (clamp_after_cal, bench startup) | at most 0.35 mV | 0.00975 | 4.69e-05 | 0.0202 | 0.00981 | 8.55e-05 | 0.02 |  |
+| abs(va - vb) after calibration in the whole-circuit start-up (clamp_after_cal, bench startup) | at most 0.35 mV | 0.0151 | 0.00444 | 0.0277 | 0.0153 | 0.00416 | 0.0277 |  |
 | Comparator offset after auto-zero, referred to its input, one sigma over 20 samples (comp_residual, bench comp) | at most 0.2 mV |  |  |  | 0.0508 |  |  |  |
 | Comparator supply current while enabled (comp_current_on, bench comp) | at most 10 uA |  |  |  | 3.38 | 1.43 | 6.25 |  |
 | Comparator supply current while powered down (comp_current_off, bench comp) | at most 10 nA |  |  |  | 0.271 | 0.263 | 1.06 |  |
-| Least VDS - VDSAT over the stacked mirror and clamp devices, code 16 (core_headroom, bench headroom) | at least 50 mV | 126 | 123 | 80.5 | 129 | 124 | 83.5 |  |
-| Change of the drift after the search when the M5 threshold is moved by 2 mV (drift_clamp_offset, bench offset_drift) | at most 2 ppm/C |  |  |  | 10.5 | 12.0 | 10.9 |  |
-| abs(va - vb) after calibration with the M5 threshold raised by 1 mV (clamp_after_cal_skew_up, bench skew_up) | at most 0.35 mV |  |  |  | 0.0455 |  |  |  |
-| abs(va - vb) after calibration with the M5 threshold lowered by 1 mV (clamp_after_cal_skew_down, bench skew_down) | at most 0.35 mV |  |  |  | 0.0156 |  |  |  |
-| Vref error after calibration with dvdd first, reset released early and a 1 ms battery ramp (slowramp_function, bench slowramp) | at most 2 % |  |  |  | 0.413 | 0.947 | 1.18 |  |
-| abs(va - vb) after calibration in the slow-ramp start-up (slowramp_clamp, bench slowramp) | at most 0.35 mV |  |  |  | 0.00981 | 8.64e-05 | 0.181 |  |
-| Battery voltage when done first rises in the slow-ramp start-up (reported) (slowramp_done_vdd, bench slowramp) | reported |  |  |  | 2.18 | 2.40 | 1.86 |  |
+| Least VDS - VDSAT over the stacked mirror and clamp devices, code 16 (core_headroom, bench headroom) | at least 50 mV | 98.4 | 121 | 66.7 | 97.8 | 121 | 66.0 |  |
+| Change of the drift after the search when the M5 threshold is moved by 2 mV (drift_clamp_offset, bench offset_drift) | at most 2 ppm/C |  |  |  | 0.187 | 1.21 | 0.576 |  |
+| abs(va - vb) after calibration with the M5 threshold raised by 1 mV (clamp_after_cal_skew_up, bench skew_up) | at most 0.35 mV |  |  |  | 0.065 |  |  |  |
+| abs(va - vb) after calibration with the M5 threshold lowered by 1 mV (clamp_after_cal_skew_down, bench skew_down) | at most 0.35 mV |  |  |  | 0.0338 |  |  |  |
+| Vref error after calibration with dvdd first, reset released early and a 1 ms battery ramp (slowramp_function, bench slowramp) | at most 2 % |  |  |  | 0.525 | 1.13 | 1.06 |  |
+| abs(va - vb) after calibration in the slow-ramp start-up (slowramp_clamp, bench slowramp) | at most 0.35 mV |  |  |  | 0.0153 | 0.00416 | 0.136 |  |
+| Battery voltage when done first rises in the slow-ramp start-up (reported) (slowramp_done_vdd, bench slowramp) | reported |  |  |  | 2.16 | 2.40 | 1.82 |  |
 | Second rising edge of done after a 60 us battery dip to 0.5 V that follows calibration (vdip_restart, bench vdip) | at most 300 us |  |  |  | 218 | 218 | 211 |  |
-| Vref error after the recalibration that follows a battery dip to 0.5 V (vdip_function, bench vdip) | at most 2 % |  |  |  | 0.412 | 0.946 | 1.07 |  |
-| abs(va - vb) after the recalibration that follows a battery dip to 0.5 V (vdip_clamp, bench vdip) | at most 0.35 mV |  |  |  | 0.00981 | 8.33e-05 | 0.02 |  |
+| Vref error after the recalibration that follows a battery dip to 0.5 V (vdip_function, bench vdip) | at most 2 % |  |  |  | 0.524 | 1.13 | 0.992 |  |
+| abs(va - vb) after the recalibration that follows a battery dip to 0.5 V (vdip_clamp, bench vdip) | at most 0.35 mV |  |  |  | 0.0153 | 0.00417 | 0.0277 |  |
 | 1 where done falls through a 20 us droop of 200 mV or a 20 us dip to 2.0 V after calibration (droop_done, bench droop) | at most 0 edges |  |  |  | 0 | 0 | 0 |  |
 | Change of the trim code through the same droop and dip (droop_code, bench droop) | at most 0 LSB |  |  |  | 0 | 0 | 0 |  |
-| Largest Vref change during and 50 us after a 20 us droop of 200 mV below the corner's supply (droop_vref, bench droop) | at most 0.1 % |  |  |  | 0.767 | 1.40 | 0.613 |  |
-| abs(va - vb) after calibration when the battery drops to 1.0 V for 10 us in the trial of bit 4 (brownout_clamp, bench brownout) | at most 0.35 mV |  |  |  | 0.00981 | 8.48e-05 | 0.02 |  |
-| Vref error after calibration when the battery drops to 1.0 V for 10 us in the trial of bit 4 (brownout_function, bench brownout) | at most 2 % |  |  |  | 0.412 | 0.947 | 1.07 |  |
-| Low-frequency gain of the self-biased positive-feedback loop, from the DC deflection of 1 nA into pg with the loop through vb closed and broken (loop_pf_gain, bench loop) | at most 0.5 | 0.129 | 0.115 | 0.199 | 0.151 | 0.105 | 0.183 |  |
+| Largest Vref change during and 50 us after a 20 us droop of 200 mV below the corner's supply (droop_vref, bench droop) | at most 0.1 % |  |  |  | 0.846 | 1.25 | 0.683 |  |
+| abs(va - vb) after calibration when the battery drops to 1.0 V for 10 us in the trial of bit 4 (brownout_clamp, bench brownout) | at most 0.35 mV |  |  |  | 0.0153 | 0.00416 | 0.0277 |  |
+| Vref error after calibration when the battery drops to 1.0 V for 10 us in the trial of bit 4 (brownout_function, bench brownout) | at most 2 % |  |  |  | 0.524 | 1.13 | 0.992 |  |
+| Low-frequency gain of the self-biased positive-feedback loop, from the DC deflection of 1 nA into pg with the loop through vb closed and broken (loop_pf_gain, bench loop) | at most 0.5 | 0.29 | 0.244 | 0.344 | 0.268 | 0.246 | 0.348 |  |
 | Error of the loop probe on a check loop of known gain (+0.15) in the same run (loop_probe_check, bench loop) | at most 1 % | 2.22e-14 | 2.22e-14 | 2.22e-14 | 2.22e-14 | 2.22e-14 | 2.22e-14 |  |
 | Overshoot of va beyond its final move after a 20 nA step into va (clamp_step_overshoot, bench loop) | at most 20 % | 0 | 0 | 0 | 0 | 0 | 0 |  |
-| Error of I(M3)/(3 I(M1)), one sigma over 20 samples (mirror_ratio, bench mirror) | at most 0.2 % |  |  |  | 0.149 |  |  |  |
-| Box drift after the search replayed at DC at 27 C, each of 20 mismatch samples, at the corner's supply (drift_mismatch, bench trim) | at most 40 ppm/C | 48.9 | 63.3 | 76.1 | 41.8 | 56.9 | 75.1 |  |
-| Least-squares slope of Vref over -40 to 105 C after the search, one sigma over 20 samples (reported) (slope_mismatch, bench trim) | reported | 18.7 | 18.6 | 18.8 | 13.5 | 13.4 | 13.8 |  |
-| Supply current from vdd and dvdd together, calibrated, comparator off (supply_current_total, bench startup) | at most 20 uA | 15.8 |  |  | 15.7 |  |  |  |
-| Highest Vref during the start-up from a 10 us ramp (reported) (startup_peak, bench startup) | reported | 1.59 | 1.34 | 1.06 | 1.58 | 1.33 | 1.06 |  |
-| abs(va - vb) after the whole-circuit calibration, comparator and core with mismatch, each of 3 samples (clamp_after_cal_mismatch, bench startup) | at most 0.35 mV | 0.0695 |  | 0.114 | 0.114 | 0.103 | 0.282 |  |
-| Vref error after calibration with the battery up first and the logic supply 100 us late (dvddlate_function, bench dvddlate) | at most 2 % |  |  |  | 0.412 | 0.946 | 1.07 |  |
-| abs(va - vb) after calibration with the logic supply 100 us late (dvddlate_clamp, bench dvddlate) | at most 0.35 mV |  |  |  | 0.00982 | 8.17e-05 | 0.02 |  |
-| Battery current while the logic supply is still off (dvddlate_current, bench dvddlate) | at most 20 uA |  |  |  | 15.3 | 11.1 | 22.3 |  |
+| Error of I(M3)/(3 I(M1)), one sigma over 20 samples (mirror_ratio, bench mirror) | at most 0.2 % |  |  |  | 0.157 |  |  |  |
+| Box drift after the search replayed at DC at 27 C, each of 20 mismatch samples, at the corner's supply (drift_mismatch, bench trim) | at most 40 ppm/C | 43.2 | 56.8 | 78.8 | 44.1 | 58.0 | 70.3 |  |
+| Least-squares slope of Vref over -40 to 105 C after the search, one sigma over 20 samples (reported) (slope_mismatch, bench trim) | reported | 18.4 | 18.3 | 18.5 | 14.7 | 14.5 | 14.8 |  |
+| Supply current from vdd and dvdd together, calibrated, comparator off (supply_current_total, bench startup) | at most 20 uA | 13.8 |  |  | 13.7 |  |  |  |
+| Highest Vref during the start-up from a 10 us ramp (reported) (startup_peak, bench startup) | reported | 1.77 | 1.49 | 1.19 | 1.77 | 1.50 | 1.19 |  |
+| abs(va - vb) after the whole-circuit calibration, comparator and core with mismatch, each of 3 samples (clamp_after_cal_mismatch, bench startup) | at most 0.35 mV | 0.161 | 0.189 | 0.187 | 0.15 | 0.0633 | 0.126 |  |
+| Vref error after calibration with the battery up first and the logic supply 100 us late (dvddlate_function, bench dvddlate) | at most 2 % |  |  |  | 0.523 | 1.13 | 0.993 |  |
+| abs(va - vb) after calibration with the logic supply 100 us late (dvddlate_clamp, bench dvddlate) | at most 0.35 mV |  |  |  | 0.0153 | 0.00417 | 0.0277 |  |
+| Battery current while the logic supply is still off (dvddlate_current, bench dvddlate) | at most 20 uA |  |  |  | 13.3 | 9.68 | 19.3 |  |
 | Mean temperature coefficient of a lone rsil from -40 C to 105 C, which must be positive (rsil_tc, bench restc) | at least 100 ppm/C |  |  |  | 3103 | 3910 | 2495 |  |
 | Mean temperature coefficient of a lone rhigh from -40 C to 105 C, which must be negative (rhigh_tc, bench restc) | at most -100 ppm/C |  |  |  | -2277 | -1957 | -2732 |  |
 | Output noise density of a lone rhigh at 1 MHz against 4kTR (1 where the model makes thermal noise) (rhigh_noise, bench restc) | at least 0.9 and at most 1.1 |  |  |  | 1.00 | 1.00 | 1.00 |  |
 | Output noise density of a lone rsil at 1 MHz against 4kTR (rsil_noise, bench restc) | at least 0.9 and at most 1.1 |  |  |  | 1.00 | 1.00 | 1.00 |  |
-| Output noise density at 1 kHz, core at code 16 with the comparator off (reported) (noise_1k, bench noise) | reported |  |  |  | 482 | 490 | 487 |  |
-| Output noise integrated from 0.1 Hz to 10 Hz (reported) (noise_lf, bench noise) | reported |  |  |  | 27.2 | 26.9 | 28.8 |  |
-| Output noise integrated from 10 Hz to 100 kHz (reported) (noise_wide, bench noise) | reported |  |  |  | 120 | 125 | 116 |  |
-| Largest Vref excursion for a 200 mV battery step with 1 us edges, up and back (down and back at 3.6 V) (reported) (supply_step, bench noise) | reported |  |  |  | 7.61 | 9.27 | 6.21 |  |
+| Output noise density at 1 kHz, core at code 16 with the comparator off (reported) (noise_1k, bench noise) | reported |  |  |  | 591 | 597 | 600 |  |
+| Output noise integrated from 0.1 Hz to 10 Hz (reported) (noise_lf, bench noise) | reported |  |  |  | 32.1 | 31.6 | 34.2 |  |
+| Output noise integrated from 10 Hz to 100 kHz (reported) (noise_wide, bench noise) | reported |  |  |  | 144 | 149 | 140 |  |
+| Largest Vref excursion for a 200 mV battery step with 1 us edges, up and back (down and back at 3.6 V) (reported) (supply_step, bench noise) | reported |  |  |  | 8.39 | 10.3 | 6.91 |  |
 | Input-referred noise density of the comparator at 100 kHz, auto-zero released, inputs at the clamp voltages of code 16 (reported) (comp_noise_density, bench compnoise) | reported |  |  |  | 35.0 | 39.7 | 35.8 |  |
-| Input noise of one decision, estimated: preamp noise from 1/(2 pi 18 us) through its own roll-off, plus the charge held by auto-zero (reported) (comp_noise, bench compnoise) | reported |  |  |  | 57.6 | 52.7 | 81.9 |  |
-| Input noise of one decision with the comparator on the core, which adds the core's own va - vb noise (reported) (comp_noise_clamp, bench compnoise) | reported |  |  |  | 62.3 | 56.1 | 87.2 |  |
-| Change of va - vb for one trim step around code 16, half of codes 15 to 17, at the corner's temperature (reported) (trim_lsb, bench compnoise) | reported |  |  |  | 138 | 126 | 161 |  |
-| Change of va - vb for one trim step around code 16, half of codes 15 to 17, at 27 C (reported) (trim_lsb_27, bench compnoise) | reported |  |  |  | 138 | 132 | 147 |  |
-| Comparator input noise of one decision over one trim LSB (reported) (comp_noise_lsb, bench compnoise) | reported |  |  |  | 0.417 | 0.418 | 0.509 |  |
-| Chance that noise alone flips a decision half an LSB from the threshold, Gaussian tail of comp_noise (reported) (comp_noise_flip, bench compnoise) | reported |  |  |  | 11.5 | 11.6 | 16.3 |  |
-| Vref error against 1.000 V after calibration by the routed FSM netlist, whole circuit on transistors (gates_function, bench gates) | at most 2 % |  |  |  | 0.412 |  |  |  |
+| Input noise of one decision, estimated: preamp noise from 1/(2 pi 18 us) through its own roll-off, plus the charge held by auto-zero (reported) (comp_noise, bench compnoise) | reported |  |  |  | 57.6 | 52.6 | 82.6 |  |
+| Input noise of one decision with the comparator on the core, which adds the core's own va - vb noise (reported) (comp_noise_clamp, bench compnoise) | reported |  |  |  | 66.7 | 60.0 | 92.2 |  |
+| Change of va - vb for one trim step around code 16, half of codes 15 to 17, at the corner's temperature (reported) (trim_lsb, bench compnoise) | reported |  |  |  | 106 | 111 | 108 |  |
+| Change of va - vb for one trim step around code 16, half of codes 15 to 17, at 27 C (reported) (trim_lsb_27, bench compnoise) | reported |  |  |  | 106 | 105 | 108 |  |
+| Comparator input noise of one decision over one trim LSB (reported) (comp_noise_lsb, bench compnoise) | reported |  |  |  | 0.542 | 0.473 | 0.761 |  |
+| Chance that noise alone flips a decision half an LSB from the threshold, Gaussian tail of comp_noise (reported) (comp_noise_flip, bench compnoise) | reported |  |  |  | 17.8 | 14.5 | 25.5 |  |
+| Vref error against 1.000 V after calibration by the routed FSM netlist, whole circuit on transistors (gates_function, bench gates) | at most 2 % |  |  |  | 0.524 |  |  |  |
 | Clock cycles from the start of the 10 us supply ramp until the routed FSM raises done (gates_cal_cycles, bench gates) | at most 100 cycles |  |  |  | 70.0 |  |  |  |
-| Time after the start of the supply ramp from which Vref stays within 0.5 % of its final value, routed FSM (gates_settling, bench gates) | at most 150 us |  |  |  | 46.9 |  |  |  |
-| abs(va - vb) after calibration by the routed FSM netlist in the whole-circuit start-up (gates_clamp, bench gates) | at most 0.35 mV |  |  |  | 0.00981 |  |  |  |
+| Time after the start of the supply ramp from which Vref stays within 0.5 % of its final value, routed FSM (gates_settling, bench gates) | at most 150 us |  |  |  | 24.2 |  |  |  |
+| abs(va - vb) after calibration by the routed FSM netlist in the whole-circuit start-up (gates_clamp, bench gates) | at most 0.35 mV |  |  |  | 0.0153 |  |  |  |
 | Trim code when the routed FSM raises done (reported, to compare with the RTL start-up) (gates_trim_code, bench gates) | reported |  |  |  | 16.0 |  |  |  |
 
-In the same CI run, `signoff run signoff/pawgap_crossings.toml` gave crossing_function 0.93 % and 1.05 %, crossing_clamp 0.011 mV and 0.005 mV at ss, -40 C, 3.6 V and at ff, 105 C, 2.4 V, and crossing_loop_pf_gain at most 0.194 over the six crossings; the drift, line, headroom and block figures at the crossings are in the note on the crossed corners. The three planted faults of `signoff/pawgap.toml` and the one of `signoff/pawgap_mirror.toml` were caught.
+In the same CI run, `signoff run signoff/pawgap_crossings.toml` gave crossing_function 1.11 % and 0.97 %, crossing_clamp 0.018 mV and 0.009 mV at ss, -40 C, 3.6 V and at ff, 105 C, 2.4 V, and crossing_loop_pf_gain at most 0.318 over the six crossings; the drift, line, headroom and block figures at the crossings are in the note on the crossed corners. The three planted faults of `signoff/pawgap.toml` and the one of `signoff/pawgap_mirror.toml` were caught.
 
 ## Drawn core
 
@@ -173,7 +173,7 @@ The subcircuit is `pawgap vref done trim4 trim3 trim2 trim1 trim0 clk rst_n vdd 
 
 ## Calibration
 
-After rst_n and ready are both high (each synchronised by two flip-flops), the FSM spends 16 cycles settling, auto-zeroes the preamp for 4, tries each bit from the top for 4 cycles and finishes in 10, so done rises on the 50th clock edge after the later release. The synchronisers take 3 of the 16 settling cycles, so the preamp is enabled for 13 cycles before auto-zero. The finish waits 10 cycles because switching the preamp off kicks Vref by about 0.5 % for 3 us, so Vref has settled when done rises. A trim bit of 1 steers its units into the source of M5 and through Rta, which lowers va, and comp = 1 means va > vb at the strobe, so a bit is kept while comp is 1. One LSB moves va - vb by 0.13 mV to 0.16 mV.
+After rst_n and ready are both high (each synchronised by two flip-flops), the FSM spends 16 cycles settling, auto-zeroes the preamp for 4, tries each bit from the top for 4 cycles and finishes in 10, so done rises on the 50th clock edge after the later release. The synchronisers take 3 of the 16 settling cycles, so the preamp is enabled for 13 cycles before auto-zero. The finish waits 10 cycles because switching the preamp off kicks Vref by about 0.5 % for 3 us, so Vref has settled when done rises. A trim bit of 1 steers its units into the source of M5 and through Rta, which lowers va, and comp = 1 means va > vb at the strobe, so a bit is kept while comp is 1. One LSB moves va - vb by 0.105 mV to 0.111 mV.
 
 pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VBE, VGS and VSG stack, with no hysteresis and no filter. Until done, any synchronised low of ready returns the code to 16 and restarts the search. hold falls when the core current stops, when the injector runs, or when vdd drops below a lower stack threshold (1.45 V at ss_cold, 1.25 V at tt and 0.95 V at ff_hot), far below ready's. After done, the FSM restarts only when hold has been low for 32 cycles, or on rst_n, so a battery droop keeps the code while a brown-out recalibrates.
 
@@ -208,8 +208,8 @@ pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VB
 
 ## Known limits of this version
 
-- The drift after calibration on mismatch samples reaches 75 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples of the design before Rt and the longer resistors (`make model-records`, not run again since) 82, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
+- The drift after calibration on mismatch samples reaches 70 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples of the design before Rt and the longer resistors (`make model-records`, not run again since) 82, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
 - The raw ready threshold sits 0.05 V to 0.2 V below the supply at which the core regulates, so on a slow battery ramp at ff_hot the search runs at about 1.86 V, where the core has not quite settled; the clamp still ends within its row there.
 - The preamplifier's bias follows the battery, so its gain falls at low battery. The comparator's offset after auto-zero is 0.075 mV one sigma at ff_hot against 0.051 mV at tt (comparator bench, 20 samples of CI's draw; the ff_hot figure from `signoff sim signoff/pawgap.toml comp --corner ff_hot`, as CI runs the samples at tt only).
-- The core rejects the supply by only 27 dB at 100 kHz, so a 200 mV droop with 1 us edges moves Vref by about 0.7 % for a few microseconds.
+- The core rejects the supply by only 24 dB to 28 dB at 100 kHz, so a 200 mV droop with 1 us edges moves Vref by 0.7 % to 1.3 % for a few microseconds. A filter on the gate of M3 with 20 pF on vref reached 0.075 % at tt in a scratch run, but needs a bypass until done (see the note on the droop).
 - Vref peaks well above 1 V during the first microseconds of a start-up (reported by row startup_peak; 2.66 V at ss, -40 C, 3.6 V).

@@ -23,27 +23,27 @@ Min and max span every corner, supply and mismatch sample that the row of the si
 
 | Parameter | Min | Typ | Max | Unit | Limit | Sign-off label |
 |---|---|---|---|---|---|---|
-| Vref error after calibration | 0.4123 | 0.4123 | 1.069 | % | at most 2 | schematic |
-| Vref error after the search, 20 samples at 27 C | 0.02336 | 0.3912 | 1.761 | % | at most 2 | schematic |
-| Vref error at code 16, 20 samples at 27 C | 0.05426 | 0.4141 | 1.843 | % |  | schematic |
-| Temperature drift, -40 C to 105 C, box method | 21.74 | 21.74 | 36.84 | ppm/C | at most 40 | schematic |
-| Line regulation, 2.4 V to 3.6 V | 0.1413 | 0.1413 | 0.2017 | mV | at most 10 | schematic |
-| PSRR at 1 kHz | 63.11 | 65.31 | 67.11 | dB | at least 40 | schematic |
-| PSRR at 100 kHz | 25.57 | 27.9 | 30.18 | dB | at least 30 (goal) | schematic |
-| Supply current from vdd, calibrated | 15.13 | 15.13 | 15.13 | uA | at most 20 at tt | schematic |
-| Supply current from vdd and dvdd | 15.7 | 15.7 | 15.7 | uA | at most 20 at tt | schematic |
+| Vref error after calibration | 0.5239 | 0.5239 | 1.127 | % | at most 2 | schematic |
+| Vref error after the search, 20 samples at 27 C | 0.0233 | 0.4642 | 1.784 | % | at most 2 | schematic |
+| Vref error at code 16, 20 samples at 27 C | 0.00974 | 0.4635 | 1.888 | % |  | schematic |
+| Temperature drift, -40 C to 105 C, box method | 22.14 | 22.14 | 36.4 | ppm/C | at most 40 | schematic |
+| Line regulation, 2.4 V to 3.6 V | 0.174 | 0.174 | 0.2558 | mV | at most 10 | schematic |
+| PSRR at 1 kHz | 60.48 | 62.58 | 64.32 | dB | at least 40 | schematic |
+| PSRR at 100 kHz | 24.02 | 26.32 | 28.62 | dB | at least 30 (goal) | schematic |
+| Supply current from vdd, calibrated | 13.17 | 13.17 | 13.17 | uA | at most 20 at tt | schematic |
+| Supply current from vdd and dvdd | 13.75 | 13.75 | 13.75 | uA | at most 20 at tt | schematic |
 | Calibration time | 70 | 70 | 70 | cycles | at most 100 | schematic |
-| Settling to 0.5 % | 25.55 | 46.91 | 47.24 | us | at most 150 | schematic |
-| abs(va - vb) after calibration | 8.553e-05 | 0.009812 | 0.02002 | mV | at most 0.35 | schematic |
-| Core alone after a 1 ms ramp | 0.9905 | 0.9959 | 1.011 | V | 0.95 to 1.05 | schematic |
-| Highest Vref during start-up | 1.057 | 1.58 | 1.58 | V |  | schematic |
+| Settling to 0.5 % | 21.78 | 24.19 | 24.19 | us | at most 150 | schematic |
+| abs(va - vb) after calibration | 0.00416 | 0.01529 | 0.02766 | mV | at most 0.35 | schematic |
+| Core alone after a 1 ms ramp | 0.9887 | 0.9947 | 1.01 | V | 0.95 to 1.05 | schematic |
+| Highest Vref during start-up | 1.189 | 1.767 | 1.767 | V |  | schematic |
 | Comparator current, on | 1.428 | 3.379 | 6.246 | uA | at most 10 | schematic |
-| Output noise density at 1 kHz | 482.4 | 482.4 | 489.6 | nV/rtHz |  | schematic |
-| Output noise, 0.1 Hz to 10 Hz | 26.94 | 27.2 | 28.76 | uV rms |  | schematic |
-| Output noise, 10 Hz to 100 kHz | 116.1 | 120 | 124.6 | uV rms |  | schematic |
-| Vref excursion for a 200 mV supply step, 1 us edges | 6.212 | 7.614 | 9.269 | mV |  | schematic |
-| Comparator input noise of one decision (estimate) | 52.65 | 57.65 | 81.87 | uV rms |  | schematic |
-| Comparator noise over one trim LSB (estimate) | 0.4168 | 0.4168 | 0.5094 |  |  | schematic |
+| Output noise density at 1 kHz | 591.4 | 591.4 | 600.5 | nV/rtHz |  | schematic |
+| Output noise, 0.1 Hz to 10 Hz | 31.64 | 32.09 | 34.21 | uV rms |  | schematic |
+| Output noise, 10 Hz to 100 kHz | 140.3 | 144 | 148.6 | uV rms |  | schematic |
+| Vref excursion for a 200 mV supply step, 1 us edges | 6.91 | 8.387 | 10.26 | mV |  | schematic |
+| Comparator input noise of one decision (estimate) | 52.64 | 57.64 | 82.58 | uV rms |  | schematic |
+| Comparator noise over one trim LSB (estimate) | 0.4728 | 0.5422 | 0.7614 |  |  | schematic |
 
 The supply-current limit applies at tt. At ff_hot the core draws about 22 uA (`signoff sim signoff/pawgap.toml startup --corner ff_hot`, extracted core), because its PTAT current rises with temperature.
 

@@ -35,3 +35,7 @@ The margin is now about 6 minutes: the CPU time is close to eight cores times th
 ## After the comparator change
 
 The symmetric input gates, the resized latch and the comparator bench's buffered controls made one whole-circuit start-up at tt take 94 s on one core instead of 84 s, and the comparator bench 30 s instead of about 22 s under CI's load. The clean-clone CI run of commit f47a7ac took 27 min 38 s (203 CPU minutes), against 24 min 22 s for fbb10fb; the whole reference's rows took 1554 s. The next clean-clone run, of commit 6072e10 (Rb1 and Rb2 shortened, no run added or removed), took 25 min 13 s (184 CPU minutes), with the whole reference's rows in 1409 s, and the next, of afe779f (documentation only on top of it), 27 min 16 s (199 CPU minutes, rows in 1516 s), so the spread between runs is again about two minutes, and the margin is 2 to 5 minutes.
+
+## After Rt and the longer resistors
+
+The lower branch current slows the whole-circuit transients a little. The clean-clone run of commit 47d73f9 took 28 min 52 s (208 CPU minutes) and failed only because the planted R0 fault no longer applied to the resized schematic. The run of commit 343a0d2, with the fault rebased, took 29 min 10 s (212 CPU minutes) and passed, so the margin under 30 minutes is now under a minute. Any further run must be paid for by a shorter one.

@@ -20,3 +20,5 @@ The drift on a sample is its slope plus the bow that the curvature terms leave. 
 With a tilt of 33 to 35 ppm/C, even a slope sigma of 7 ppm/C (a 1,150-unit array) leaves about a third of the samples over 40 ppm/C at ss_cold and ff_hot. The model records put 473 of 1,000 samples over the row at ss_cold and 371 at ff_hot. At the res/hbt crossings the tilt alone is 96 to 100 ppm/C (see the note on the crossed corners).
 
 The DC trim sets Vref at 27 C and cannot remove a slope. The cure that this architecture leaves is a second trim, of the PTAT weight, set at a second temperature and stored in fuses, which the specification places in a later version. Both rows therefore stay listed with their best figures: 41.8, 56.8 and 75.1 ppm/C (drift_mismatch, CI's draw) and 95.8, 99.8, 65.0 and 67.5 ppm/C (crossing_drift).
+
+After the clamp-source resistors Rt and the 15 % longer core resistors (CI of commit 343a0d2), the rows read 44.1, 58.0 and 70.3 ppm/C (drift_mismatch, slope sigma 14.5 to 14.8 ppm/C) and 94.8, 99.7, 63.2 and 66.4 ppm/C (crossing_drift, `signoff sim` at each crossing). The worst sample moved from 75.1 to 70.3 ppm/C at ff_hot, and from 41.8 and 56.8 to 44.1 and 58.0 ppm/C at tt and ss_cold. The corner tilt and the npn term remain, so the analysis above stands.
