@@ -49,7 +49,7 @@ set devices {}
 foreach bit {4 3 2 1 0} {
     set top [expr {(1 << $bit) - 1}]
     lappend devices [list hv_pmos Mu$bit\[$top:0\] {w=0.5u l=40u} [list u$bit pg vdd vdd] \
-        [expr {$bit == 4 ? "unit 1/270 of M1, about 10 nA, one LSB about 0.12 mV on Rt" : ""}]]
+        [expr {$bit == 4 ? "unit 1/270 of M1, about 10 nA, one LSB about 0.11 mV on Rt" : ""}]]
     lappend devices [list hv_pmos Mc$bit\[$top:0\] {w=0.5u l=5u} [list s$bit pc u$bit vdd] \
         [expr {$bit == 4 ? "cascode from pc holds the unit drain in either position" : ""}]]
     lappend devices [list hv_pmos Msa$bit {w=0.5u l=0.5u} [list sa t${bit}_b s$bit vdd] \

@@ -7,7 +7,7 @@ E {}
 T {regular array typed out by scripts/gen_schematics.tcl, edit that file} -40 -220 0 0 0.25 0.25 {}
 T {5-bit steered trim current} -40 -180 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mu4[15:0] w=0.5u l=40u model=sg13_hv_pmos spiceprefix=X ng=1 m=1}
-T {unit 1/270 of M1, about 10 nA, one LSB about 0.12 mV on Rt} 40 -70 0 0 0.2 0.2 {}
+T {unit 1/270 of M1, about 10 nA, one LSB about 0.11 mV on Rt} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=u4}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
