@@ -9,7 +9,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # Ports
-set inputs [list [get_ports rst_n] [get_ports ready] [get_ports hold] [get_ports comp]]
+set inputs [list [get_ports rst_n] [get_ports ready] [get_ports hold] [get_ports comp] [get_ports fuse*]]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max [expr {0.2 * $clk_period}] $inputs

@@ -50,14 +50,16 @@ module pawgap_cal (
   input  logic       ready,
   input  logic       hold,
   input  logic       comp,
+  input  logic [5:0] fuse,
   output logic [4:0] trim,
+  output logic [5:0] slope,
   output logic       en,
   output logic       az,
   output logic       strobe,
   output logic       done
 );
 
-  wire [8:0] routed;
+  wire [14:0] routed;
 
   pawgap_cal_routed routed_fsm (
     .clk    (clk),
@@ -65,14 +67,16 @@ module pawgap_cal (
     .ready  (ready),
     .hold   (hold),
     .comp   (comp),
+    .fuse   (fuse),
     .trim   (routed[4:0]),
     .en     (routed[5]),
     .az     (routed[6]),
     .strobe (routed[7]),
-    .done   (routed[8])
+    .done   (routed[8]),
+    .slope  (routed[14:9])
   );
 
-  assign #0.001 {done, strobe, az, en, trim} = routed;
+  assign #0.001 {slope, done, strobe, az, en, trim} = routed;
 
 endmodule
 VERILOG

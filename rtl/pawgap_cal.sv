@@ -8,7 +8,9 @@ module pawgap_cal (
   input  logic       ready,
   input  logic       hold,
   input  logic       comp,
+  input  logic [5:0] fuse,
   output logic [4:0] trim,
+  output logic [5:0] slope,
   output logic       en,
   output logic       az,
   output logic       strobe,
@@ -63,6 +65,14 @@ module pawgap_cal (
   end
 
   assign reset_n = reset_sync[1];
+
+  // Capture the slope fuses
+  // rst_n clears slope, not reset_n, because slope must load while reset_n is low.
+  // It loads on the two edges that release reset_n, and no restart moves it after.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)        slope <= 6'd0;
+    else if (!reset_n) slope <= fuse;
+  end
 
   // Synchronise ready
   always_ff @(posedge clk or negedge rst_n) begin

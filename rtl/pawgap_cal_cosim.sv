@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 module pawgap_cal_cosim (
-  input  logic [4:0] in,
-  output logic [8:0] out
+  input  logic [10:0] in,
+  output logic [14:0] out
 );
 
   pawgap_cal cal (
@@ -13,11 +13,13 @@ module pawgap_cal_cosim (
     .ready  (in[2]),
     .comp   (in[3]),
     .hold   (in[4]),
+    .fuse   (in[10:5]),
     .trim   (out[4:0]),
     .en     (out[5]),
     .az     (out[6]),
     .strobe (out[7]),
-    .done   (out[8])
+    .done   (out[8]),
+    .slope  (out[14:9])
   );
 
 endmodule

@@ -11,6 +11,7 @@ module pawgap_cal_tb;
   localparam logic [4:0] MID_CODE = 5'b10000;
   localparam logic [8:0] IDLE_OUTPUTS = {4'b0000, MID_CODE};
   localparam int MAX_MESSAGES = 40;
+  localparam int CAPTURE_EDGES = 2;
 
   logic       clk = 1'b0;
   logic       clk_on = 1'b0;
@@ -18,7 +19,9 @@ module pawgap_cal_tb;
   logic       ready = 1'bx;
   logic       hold = 1'bx;
   logic       comp = 1'bx;
+  logic [5:0] fuse = 6'bxxxxxx;
   logic [4:0] trim;
+  logic [5:0] slope;
   logic       en;
   logic       az;
   logic       strobe;
@@ -29,7 +32,7 @@ module pawgap_cal_tb;
   int failures = 0;
   int checks = 0;
   int messages = 0;
-  logic [8:0] unknown_bits = '0;
+  logic [14:0] unknown_bits = '0;
   bit   reset_seen = 1'b0;
   bit   held = 1'b0;
   bit   pulsed = 1'b0;
@@ -43,9 +46,19 @@ module pawgap_cal_tb;
   int quiet_strobes = 0;
   int runs = 0;
 
+  int release_edges = 0;
+  int releases = 0;
+  int fuse_changes = 0;
+  logic [5:0] slope_model = 6'd0;
+  logic [5:0] expected_slope;
+  logic [5:0] late_code;
+  bit   late_armed = 1'b0;
+
   int offsets[10] = '{0, 31, 16, 15, 1, 30, 11, 21, -4, 40};
   int phases[4] = '{150, 350, 620, 880};
   int pulse_edges[6] = '{1, 8, 17, 22, 33, 45};
+  logic [5:0] fuse_codes[8] = '{6'b101100, 6'b010011, 6'b000001, 6'b100000,
+                                6'b111110, 6'b011111, 6'b110101, 6'b001010};
 
   pawgap_cal dut (
     .clk    (clk),
@@ -53,7 +66,9 @@ module pawgap_cal_tb;
     .ready  (ready),
     .hold   (hold),
     .comp   (comp),
+    .fuse   (fuse),
     .trim   (trim),
+    .slope  (slope),
     .en     (en),
     .az     (az),
     .strobe (strobe),
@@ -84,13 +99,15 @@ module pawgap_cal_tb;
     messages++;
   endtask
 
-  // Record unknown output bits
-  task automatic check_known(input string where);
+  // Record unknown output bits, all of them unless a range is given
+  task automatic check_known(input string where, input int low = 0, input int high = 14);
+    logic [14:0] observed;
+    observed = {slope, outputs};
     checks++;
-    for (int i = 0; i < 9; i++) begin
-      if ($isunknown(outputs[i]) && !unknown_bits[i]) begin
+    for (int i = low; i <= high; i++) begin
+      if ($isunknown(observed[i]) && !unknown_bits[i]) begin
         unknown_bits[i] = 1'b1;
-        fail($sformatf("output bit %0d is %b %s", i, outputs[i], where));
+        fail($sformatf("output bit %0d is %b %s", i, observed[i], where));
       end
     end
   endtask
@@ -135,6 +152,55 @@ module pawgap_cal_tb;
     if (hold === 1'b0) hold_edges++;
     else hold_edges = 0;
   end
+
+  // Model the slope capture
+  always @(posedge clk) begin
+    if (rst_n === 1'b1) begin
+      if (release_edges == 0) releases++;
+      if (release_edges < CAPTURE_EDGES) slope_model = fuse;
+      release_edges++;
+    end else begin
+      release_edges = 0;
+    end
+  end
+
+  always @(negedge rst_n) slope_model = 6'd0;
+
+  // Change the fuses once the capture has closed
+  // Each cycle puts either the complement of the captured code or the code with
+  // one bit flipped on fuse, so a late load of any bit shows on slope.
+  always @(negedge clk) begin
+    if (rst_n === 1'b1 && release_edges == 1 && late_armed) begin
+      fuse = late_code;
+      late_armed = 1'b0;
+    end else if (rst_n === 1'b1 && release_edges >= CAPTURE_EDGES) begin
+      if (fuse_changes % 2 == 0) fuse = ~slope_model;
+      else fuse = slope_model ^ (6'b000001 << ((fuse_changes / 2) % 6));
+      fuse_changes++;
+    end
+  end
+
+  // Compare slope with the model between edges
+  always @(negedge clk) begin
+    if (rst_n !== 1'bx) begin
+      checks++;
+      if (slope !== slope_model)
+        fail($sformatf("slope %b at edge %0d after the release, expected %b", slope, release_edges, slope_model));
+    end
+  end
+
+  // Watch slope once the capture has closed
+  always @(slope) begin
+    if (rst_n === 1'b1 && release_edges > CAPTURE_EDGES)
+      fail($sformatf("slope moved to %b at edge %0d after the release", slope, release_edges));
+  end
+
+  // Check the code captured at the last release
+  task automatic check_slope(input string where);
+    checks++;
+    if (slope !== expected_slope)
+      fail($sformatf("slope %b %s, expected the captured %b", slope, where, expected_slope));
+  endtask
 
   // Compare with the model between edges
   always @(negedge clk) begin
@@ -184,8 +250,14 @@ module pawgap_cal_tb;
   end
 
   // Watch every output change for unknown bits
+  // slope is cleared by rst_n itself and the FSM outputs by the synchronised reset,
+  // a few delta cycles later, so each group is checked when it changes.
   always @(outputs) begin
-    if (reset_seen) check_known("after a change");
+    if (reset_seen) check_known("after a change", 0, 8);
+  end
+
+  always @(slope) begin
+    if (reset_seen) check_known("after a change of slope", 9, 14);
   end
 
   // Wait for a number of clock edges, then move to a given phase of the cycle
@@ -222,8 +294,9 @@ module pawgap_cal_tb;
       fail($sformatf("offset %0d: code %0d, done %b", level, trim, done));
     checks++;
     if (strobes != 5) fail($sformatf("offset %0d: %0d strobes", level, strobes));
-    $display("run %0d: offset %0d, code %0d (expected %0d), done after %0d cycles, %0s release last",
-             runs, level, trim, expected, done_edge, ready_last ? "ready" : "rst_n");
+    check_slope($sformatf("after the search of offset %0d", level));
+    $display("run %0d: offset %0d, code %0d (expected %0d), done after %0d cycles, %0s release last, slope %b",
+             runs, level, trim, expected, done_edge, ready_last ? "ready" : "rst_n", slope);
     held_outputs = outputs;
     held = 1'b1;
   endtask
@@ -239,6 +312,7 @@ module pawgap_cal_tb;
     checks++;
     if (outputs !== IDLE_OUTPUTS)
       fail($sformatf("outputs %b after ready fell, expected %b", outputs, IDLE_OUTPUTS));
+    check_slope(held ? "after the restart by hold" : "after the restart by ready");
     wait_edges(cycles > settle ? cycles - settle : 0, phase);
   endtask
 
@@ -266,6 +340,7 @@ module pawgap_cal_tb;
     checks++;
     if (trim !== expected[4:0] || done !== 1'b1 || strobes != 5)
       fail($sformatf("ready low for one cycle at edge %0d: code %0d, done %b, %0d strobes", edges, trim, done, strobes));
+    check_slope($sformatf("after ready fell for one cycle at edge %0d", edges));
     $display("ready low for one cycle at edge %0d: restarted, code %0d (expected %0d), done after %0d cycles",
              edges, trim, expected, done_edge);
     held_outputs = outputs;
@@ -285,18 +360,24 @@ module pawgap_cal_tb;
     checks++;
     if (outputs !== previous || !held)
       fail($sformatf("droop of %0d cycles after done: outputs %b, expected %b", cycles, outputs, previous));
+    check_slope($sformatf("after a droop of %0d cycles", cycles));
     $display("droop of %0d cycles after done (%0s): code %0d, done %b", cycles,
              with_hold ? "ready and hold low" : "ready low", trim, done);
   endtask
 
-  // Pulse rst_n low and check the asynchronous return to code 16
+  // Pulse rst_n low, check the asynchronous return to code 16 and set the next fuse code
   task automatic pulse_reset(input int cycles, input int phase);
     held = 1'b0;
     rst_n = 1'b0;
+    fuse = fuse_codes[releases % 8];
+    expected_slope = fuse;
     #2;
     checks++;
     if (outputs !== IDLE_OUTPUTS)
       fail($sformatf("outputs %b 2 ns after rst_n fell, expected %b", outputs, IDLE_OUTPUTS));
+    checks++;
+    if (slope !== 6'd0)
+      fail($sformatf("slope %b 2 ns after rst_n fell, expected 0", slope));
     wait_edges(cycles, phase);
   endtask
 
@@ -322,9 +403,13 @@ module pawgap_cal_tb;
     ready = 1'b0;
     hold = 1'b0;
     wait_edges(2, 300);
+    fuse = fuse_codes[0];
+    expected_slope = fuse;
+    wait_edges(1, 300);
     rst_n = 1'b1;
     wait_edges(6, 250);
     check_known("with rst_n released and ready low");
+    check_slope("with rst_n released and ready low");
     $display("reset test: %0d unknown output bits", $countones(unknown_bits));
 
     // Search every offset, alternating which input is released last
@@ -368,15 +453,24 @@ module pawgap_cal_tb;
     hold = 1'b1;
     wait_edges(25, 300);
     pulse_reset(3, 600);
-    $display("rst_n pulsed in the trials: code %0d, done %b", trim, done);
+    $display("rst_n pulsed in the trials: code %0d, done %b, slope %b", trim, done, slope);
+
+    // Change fuse between the two capture edges, so the second edge sets the code
+    late_code = ~fuse;
+    late_armed = 1'b1;
+    expected_slope = late_code;
     run_search(19, 550, 1'b0);
 
     // Check that the bench did its work
     checks++;
     if (runs != 19) fail($sformatf("%0d complete searches, expected 19", runs));
+    checks++;
+    if (releases != 7) fail($sformatf("%0d releases of rst_n, expected 7", releases));
+    if (late_armed) fail("fuse never changed between the two capture edges");
     if (checks < 2000) fail($sformatf("only %0d checks ran", checks));
     $display("checks = %0d", checks);
     $display("strobes while ready was low = %0d", quiet_strobes);
+    $display("releases of rst_n = %0d, fuse changes after the capture = %0d", releases, fuse_changes);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", $countones(unknown_bits));
     $finish(0);

@@ -129,6 +129,8 @@ case "wrapped FSM calibrates through d_cosim" {
     # decided at edge 23 (24.5 us) and bit 1 at edge 35 (36.5 us), where comp
     # is high, so the code is 10010 = 18 (9 with the bits reversed). Done
     # rises at edge 50, 51.5 us, plus the 1 ps of the wrapper and 1 ns of edge.
+    # The fuses read 101100 = 44 at the two capture edges and 010011 = 19 from
+    # 10 us, so slope must still read 44 (13 with the bits reversed) at done.
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
     }
@@ -158,6 +160,16 @@ case "wrapped FSM calibrates through d_cosim" {
     check_equal $code 18 "trim code"
     check_near [expr {$done_time * 1e6}] 51.5 0.01 "done edge in us"
     check_equal [measure::cycle_count $time [rawfile::vector $data v(clk)] 0.6 2.2e-6 $done_time] 50 "edges from the release to done"
+
+    set slope_bits {}
+    foreach name {v(slope5) v(slope4) v(slope3) v(slope2) v(slope1) v(slope0)} {
+        lappend slope_bits [rawfile::vector $data $name]
+    }
+    lassign [measure::trim_code $time [rawfile::vector $data v(done)] $slope_bits 0.6] slope
+    check_equal $slope 44 "slope code at done"
+    foreach bits $slope_bits {
+        check [expr {[measure::value_at $time $bits 2.0e-6] < 0.6}] "slope cleared before the release"
+    }
 }
 
 case "ngspice logs of a d_cosim build that did not load are errors" {
@@ -166,7 +178,7 @@ case "ngspice logs of a d_cosim build that did not load are errors" {
     set unloaded {
         {/tmp/out/missing.vvp: Unable to open input file.}
         {Note: No compatibility mode selected!}
-        {Instance: acal   Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.}
+        {Instance: acal   Message: Warning: mismatched XSPICE/co-simulator input counts: 11/0.}
     }
     check_equal [bench::ngspice_error $unloaded] {/tmp/out/missing.vvp: Unable to open input file.} "missing build"
     check_equal [bench::ngspice_error [lrange $unloaded 1 end]] [lindex $unloaded 2] "port count"

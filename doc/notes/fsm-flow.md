@@ -28,6 +28,8 @@ The run starts from an empty folder every time, because the make rules of the fl
 | Global routing adjustment | 0.3 | |
 | `FILL_CELLS` | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
 
+The fuse inputs get the same input delays as rst_n, ready, hold and comp, although the host holds them static, so the capture into the slope register is timed like any other input path.
+
 Note that the SDC names its period `clk_period`, because the platform reads that name from the SDC to give ABC its clock period.
 
 ## Timing corners
@@ -53,27 +55,27 @@ The bench exits non-zero when the flow fails, or when a report is missing or can
 
 ## Results
 
-These figures are from `signoff sim signoff/pawgap.toml flow` with no finished run in build/flow, so the bench ran the whole flow. It took 2 min 42 s of wall time on the shared machine, of which the full KLayout deck took about 75 s. A second call with unchanged inputs reused that run in under 2 s. Earlier runs with the minimal deck gave the same slack to every printed digit.
+These figures are from `make flow` on the FSM with the slope register, followed by `signoff sim signoff/pawgap.toml flow`, which reused that run. The flow took 1 min 50 s of wall time on the shared machine.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow_1p08V_125C | 798.562 ns | 0.375 ns |
-| fast_1p32V_m40C | 799.296 ns | 0.130 ns |
+| slow_1p08V_125C | 798.538 ns | 0.371 ns |
+| fast_1p32V_m40C | 799.289 ns | 0.125 ns |
 
 | Result | Value |
 |---|---|
 | Detailed router violations | 0 |
 | KLayout full deck violations (496 rules), density rules left out | 0 |
-| Cells, fill excluded | 224, of which 34 flip-flops, 9 clock buffers and 33 repair buffers |
-| Cell area | 3496 µm² |
-| Die | 138.55 µm × 138.55 µm, core utilisation 33 % |
+| Cells, fill excluded | 239, of which 40 flip-flops, 9 clock buffers and 51 repair buffers |
+| Cell area | 3935 µm² |
+| Die | 142 µm × 142 µm, core utilisation 36 % |
 
-Setup is far from binding, because the 200 ns port budgets leave about 800 ns for a few gates. The worst setup path at the slow corner runs from comp to trim[4]. The worst hold slack at the fast corner is on the loop through trim[0], and the removal check of the synchronised reset on state[1] is close behind at 0.135 ns. The flow's own final report gave 798.586 ns and 0.130 ns with all corners loaded in one session.
+Setup is far from binding, because the 200 ns port budgets leave about 800 ns for a few gates. The worst setup path at the slow corner runs from comp to trim[4]. The worst hold slack at the fast corner is on the path from ready_sync[1] into the state register, and the removal check of the synchronised reset on state[1] is close behind at 0.186 ns. The paths from fuse into the slope register keep 0.25 ns of hold slack at the fast corner. The flow's own final report gave 798.57 ns and 0.127 ns with all corners loaded in one session.
 
 ## Gate-level simulation
 
 You can run the logic bench on the routed netlist in place of the RTL with `bash flow/gates.sh` once the flow has finished. It compiles tb/pawgap_cal_tb.sv with 6_final.v and the Verilog models of sg13g2_stdcell, and writes under build/flow/gates. It refuses a netlist whose fingerprint does not match the current inputs. Icarus cannot read the edge paths with `ifnone` in the models' specify blocks, so the netlist runs with zero delay.
 
-With the 1 ps output filter described in the note on the zero-delay steps of the routed FSM, the routed netlist gave 4652 checks, 0 failures and 0 unknown outputs, the same as the RTL.
+With the 1 ps output filter described in the note on the zero-delay steps of the routed FSM, the routed netlist gave 6778 checks, 0 failures and 0 unknown outputs, the same as the RTL.
 
 The same wrapper puts the routed netlist into the whole-circuit start-up through d_cosim, as described in the note on the routed FSM in the whole-circuit start-up.
