@@ -9,9 +9,9 @@ CORNER ?= tt
 TEMP ?= 27
 SEED ?= 7
 
-CELLS := mirror npn res trim start ready lvshift preamp latch
+CELLS := mirror npn res trim slope start ready lvshift preamp latch
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/pawgap_$(cell).spice)
-GENERATED := xschem/pawgap_trim.sch
+GENERATED := xschem/pawgap_trim.sch xschem/pawgap_slope.sch
 COSIM := build/rtl/pawgap_cal_cosim.vvp
 DRAWN := npn mirror res trim
 GDS := $(foreach cell,$(DRAWN),build/gds/pawgap_$(cell).gds)

@@ -15,7 +15,15 @@ Rrst rst_drive rst_n 1k
 Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
 Rclk clk_drive clk 1k
 
-Xdut vref done trim4 trim3 trim2 trim1 trim0 clk rst_n vdd dvdd 0 pawgap
+* slope fuses of the host, code 32
+Vfuse5 slope5 0 {dvdd}
+Vfuse4 slope4 0 0
+Vfuse3 slope3 0 0
+Vfuse2 slope2 0 0
+Vfuse1 slope1 0 0
+Vfuse0 slope0 0 0
+
+Xdut vref done trim4 trim3 trim2 trim1 trim0 clk rst_n slope5 slope4 slope3 slope2 slope1 slope0 vdd dvdd 0 pawgap
 
 * ADC reference buffer and readback loads
 Rload vref 0 10meg

@@ -12,6 +12,20 @@ Rtrim2 code0 trim2 1k
 Rtrim1 code0 trim1 1k
 Rtrim0 code0 trim0 1k
 
+* slope code from the logic through its output resistance, code 32
+Vslope5 slope5_drive 0 {dvdd}
+Vslope4 slope4_drive 0 0
+Vslope3 slope3_drive 0 0
+Vslope2 slope2_drive 0 0
+Vslope1 slope1_drive 0 0
+Vslope0 slope0_drive 0 0
+Rslope5 slope5_drive slope5 1k
+Rslope4 slope4_drive slope4 1k
+Rslope3 slope3_drive slope3 1k
+Rslope2 slope2_drive slope2 1k
+Rslope1 slope1_drive slope1 1k
+Rslope0 slope0_drive slope0 1k
+
 * core cells as in pawgap_core, with sb and sa cut between the clamp pair and Rt
 Xmirror sa_clamp sb_clamp da db vref pg pc vdd 0 pawgap_mirror
 Xnpn vb q1 0 pawgap_npn
@@ -22,6 +36,13 @@ Xshift3 trim3 t3 t3_b vdd dvdd 0 pawgap_lvshift
 Xshift2 trim2 t2 t2_b vdd dvdd 0 pawgap_lvshift
 Xshift1 trim1 t1 t1_b vdd dvdd 0 pawgap_lvshift
 Xshift0 trim0 t0 t0_b vdd dvdd 0 pawgap_lvshift
+Xslope s5_b s4_b s3_b s2_b s1_b s0_b vb pg pc vdd 0 pawgap_slope
+Xshift_s5 slope5 s5 s5_b vdd dvdd 0 pawgap_lvshift
+Xshift_s4 slope4 s4 s4_b vdd dvdd 0 pawgap_lvshift
+Xshift_s3 slope3 s3 s3_b vdd dvdd 0 pawgap_lvshift
+Xshift_s2 slope2 s2 s2_b vdd dvdd 0 pawgap_lvshift
+Xshift_s1 slope1 s1 s1_b vdd dvdd 0 pawgap_lvshift
+Xshift_s0 slope0 s0 s0_b vdd dvdd 0 pawgap_lvshift
 Xstart pg kick vdd 0 pawgap_start
 Xready pg kick ready hold vdd dvdd 0 pawgap_ready
 
@@ -42,6 +63,7 @@ Xmirror_b sa_b sb_hold da_b db_b vref_b pg_b pc_b vdd 0 pawgap_mirror
 Xnpn_b vb_b q1_b 0 pawgap_npn
 Xres_b sa_b sb_b va_b vb_b q1_b vref_b 0 pawgap_res
 Xtrim_b t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa_b sb_b va_b vb_b pg_b pc_b vdd 0 pawgap_trim
+Xslope_b s5_b s4_b s3_b s2_b s1_b s0_b vb_b pg_b pc_b vdd 0 pawgap_slope
 Xstart_b pg_b kick_b vdd 0 pawgap_start
 Vhold sb_hold 0 dc 0.66
 Istep_b pg_b 0 dc 0

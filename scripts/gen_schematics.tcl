@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Schematic writer for the trim array
+# Schematic writer for the trim and slope arrays
 
 set pin_offsets {
     pmos {D {20 30} G {-20 0} S {20 -30} B {20 0}}
@@ -63,3 +63,17 @@ lappend devices {hv_pmos Mub2[14:0] {w=0.5u l=40u} {ub2 pg vdd vdd} "branch B: 1
 lappend devices {hv_pmos Mcb2[14:0] {w=0.5u l=5u} {vb pc ub2 vdd} ""}
 write_cell xschem/pawgap_trim.sch "5-bit steered trim current" $devices \
     {t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa sb va vb pg pc vdd vss}
+
+# Slope DAC
+set devices {}
+foreach bit {5 4 3 2 1 0} {
+    set top [expr {(1 << $bit) - 1}]
+    lappend devices [list hv_pmos Mu$bit\[$top:0\] {w=2u l=75u} [list u$bit pg vdd vdd] \
+        [expr {$bit == 5 ? "unit about 1/230 of M1, about 3.6 ppm/C of slope; 2 um wide so its share of M1 moves by 2.5 % over temperature" : ""}]]
+    lappend devices [list hv_pmos Mc$bit\[$top:0\] {w=2u l=10u} [list c$bit pc u$bit vdd] \
+        [expr {$bit == 5 ? "cascode at the current density of M1c, so the unit sees the drain voltage of M1" : ""}]]
+    lappend devices [list hv_pmos Ms$bit {w=2u l=1u} [list vb s${bit}_b c$bit vdd] \
+        [expr {$bit == 5 ? "bit 1 adds its units to Q2; bit 0 leaves them without current" : ""}]]
+}
+write_cell xschem/pawgap_slope.sch "6-bit slope current into Q2" $devices \
+    {s5_b s4_b s3_b s2_b s1_b s0_b vb pg pc vdd vss}

@@ -1,6 +1,6 @@
 * pawgap core
 
-.subckt pawgap_core trim4 trim3 trim2 trim1 trim0 vref va vb ready hold vdd dvdd vss
+.subckt pawgap_core trim4 trim3 trim2 trim1 trim0 slope5 slope4 slope3 slope2 slope1 slope0 vref va vb ready hold vdd dvdd vss
 
 * clamped branches, their source resistors and output
 Xmirror sa sb da db vref pg pc vdd vss pawgap_mirror
@@ -14,6 +14,15 @@ Xshift3 trim3 t3 t3_b vdd dvdd vss pawgap_lvshift
 Xshift2 trim2 t2 t2_b vdd dvdd vss pawgap_lvshift
 Xshift1 trim1 t1 t1_b vdd dvdd vss pawgap_lvshift
 Xshift0 trim0 t0 t0_b vdd dvdd vss pawgap_lvshift
+
+* slope current into Q2 and its level shifters
+Xslope s5_b s4_b s3_b s2_b s1_b s0_b vb pg pc vdd vss pawgap_slope
+Xshift_s5 slope5 s5 s5_b vdd dvdd vss pawgap_lvshift
+Xshift_s4 slope4 s4 s4_b vdd dvdd vss pawgap_lvshift
+Xshift_s3 slope3 s3 s3_b vdd dvdd vss pawgap_lvshift
+Xshift_s2 slope2 s2 s2_b vdd dvdd vss pawgap_lvshift
+Xshift_s1 slope1 s1 s1_b vdd dvdd vss pawgap_lvshift
+Xshift_s0 slope0 s0 s0_b vdd dvdd vss pawgap_lvshift
 
 * start-up and ready
 Xstart pg kick vdd vss pawgap_start
