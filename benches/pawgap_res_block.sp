@@ -2,9 +2,9 @@
 
 * sizes of the schematic, for the reference copy
 .param rhigh_w=4.7u rsil_w=1u
-.param r0h_l=222.2u r0s_l=103.6u
-.param r1h_l=1139u r1s_l=8687u
-.param routh_l=396u routs_l=2961u
+.param r0h_l=247.2u r0s_l=115.5u
+.param r1h_l=1097.9u r1s_l=10199u
+.param routh_l=389.5u routs_l=3618u
 .param rth_l=33.1u rts_l=650u
 
 Vvdd vdd 0 {vdd}

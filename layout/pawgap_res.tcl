@@ -4,14 +4,14 @@
 set rhigh_width 4.7
 set rsil_width 1.0
 array set total {
-    r0h 222.2
-    r1h 1139.0
-    routh 396.0
+    r0h 247.2
+    r1h 1097.9
+    routh 389.5
     rtah 33.1
     rtbh 33.1
-    r0s 103.6
-    r1s 8687.0
-    routs 2961.0
+    r0s 115.5
+    r1s 10199.0
+    routs 3618.0
     rtas 650.0
     rtbs 650.0
 }
