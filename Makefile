@@ -13,7 +13,7 @@ CELLS := mirror npn res trim slope start ready lvshift preamp latch
 NETLISTS := $(foreach cell,$(CELLS),build/netlist/pawgap_$(cell).spice)
 GENERATED := xschem/pawgap_trim.sch xschem/pawgap_slope.sch
 COSIM := build/rtl/pawgap_cal_cosim.vvp
-DRAWN := npn mirror res trim
+DRAWN := npn mirror res trim slope
 GDS := $(foreach cell,$(DRAWN),build/gds/pawgap_$(cell).gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
