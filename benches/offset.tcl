@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root tcl bench.tcl]
 source [file join $root tcl netlist.tcl]
 source [file join $root tcl figures.tcl]
+source [file join $root tcl procedure.tcl]
 lassign [bench::settings offset] folder header cells
 
 if {[llength $argv] != 2 || [lindex $argv 0] ni {startup drift}
@@ -20,10 +21,11 @@ if {[llength $fingers] == 0} {
 }
 bench::progress offset "M5 is [join $fingers {, }]"
 
-# Run the bench's own deck with the threshold of every finger moved
-proc run_with {mode millivolts} {
+# Run the start-up deck with the threshold of every finger moved
+proc run_startup {millivolts} {
     global root folder header cells fingers
-    set prefix [expr {$mode eq "startup" ? "xdut.xcore.xmirror" : "xcore.xmirror"}]
+    set mode startup
+    set prefix xdut.xcore.xmirror
     set text [bench::source_text $root benches/$mode.sp]
     set title [lindex [split $text \n] 0]
     set alters ".control"
@@ -44,7 +46,7 @@ switch -- $mode {
         if {$dvdd eq ""} {
             bench::fail offset "SIGNOFF_DVDD is not set"
         }
-        lassign [run_with startup $millivolts] raw lines
+        lassign [run_startup $millivolts] raw lines
         set clamp [lsearch -inline -regexp $lines {^clamp_offset_mv = \S+$}]
         if {$clamp eq ""} {
             bench::fail offset "the start-up printed no clamp_offset_mv"
@@ -53,11 +55,34 @@ switch -- $mode {
         figures::startup $raw $dvdd
     }
     drift {
-        foreach value [list 0 $millivolts] {
-            set raw [lindex [run_with drift $value] 0]
-            set vectors [figures::load $raw {temp-sweep v(vref)}]
-            set drift($value) [measure::box_drift [dict get $vectors temp-sweep] [dict get $vectors v(vref)]]
+        # Run the procedure on the part as drawn, then move M5 and search again with its slope code
+        if {$dvdd eq ""} {
+            bench::fail offset "SIGNOFF_DVDD is not set"
         }
+        set deck [procedure::write_deck $root $folder offset_drift $header $cells]
+        procedure::start offset_drift $deck $dvdd
+        procedure::set_temperature $procedure::read_low
+        procedure::set_slope 32
+        lassign [procedure::search] code untrimmed va vb low
+        procedure::set_temperature $procedure::read_high
+        lassign [procedure::solve] va_hot vb_hot high
+        set fused [procedure::slope_code $low $high]
+        procedure::set_temperature $procedure::read_low
+        procedure::set_slope $fused
+        lassign [procedure::search_again $code] code va vb vref
+        lassign [procedure::sweep] temperatures sweep
+        set drift(0) [measure::box_drift $temperatures $sweep]
+        foreach name $fingers {
+            procedure::ask "alter @n.xcore.xmirror.$name.nsg13_hv_nmos\[delvto\] = [expr {$millivolts * 1e-3}]"
+        }
+        bench::progress offset "M5 moved by $millivolts mV, slope code $fused kept"
+        lassign [procedure::search] moved untrimmed_moved va vb vref
+        lassign [procedure::sweep] temperatures sweep
+        set drift($millivolts) [measure::box_drift $temperatures $sweep]
+        procedure::stop
+        puts "slope_code = $fused"
+        puts "trim_code = $code"
+        puts "trim_code_moved = $moved"
         puts [format "drift_ppm = %.4f" $drift(0)]
         puts [format "drift_offset_ppm = %.4f" $drift($millivolts)]
         puts [format "drift_shift_ppm = %.4f" [expr {abs($drift($millivolts) - $drift(0))}]]

@@ -1,35 +1,38 @@
-# Trim search replayed at DC on one mismatch sample
+# Trim procedure replayed at DC on one sample
 
-proc fail {message} {
-    puts stderr "trim: $message"
-    exit 1
-}
+set root [pwd]
+source [file join $root tcl measure.tcl]
+source [file join $root tcl procedure.tcl]
 
-proc progress {message} {
-    puts stderr "trim: $message"
+set usage "usage: tclsh benches/trim.tcl ?drift? ?-single?"
+set mode trim
+set single 0
+foreach argument $argv {
+    switch -- $argument {
+        drift { set mode drift }
+        -single { set single 1 }
+        default {
+            puts stderr $usage
+            exit 1
+        }
+    }
 }
+set procedure::caller $mode
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
     if {![info exists ::env($name)]} {
-        fail "$name is not set"
+        procedure::fail "$name is not set"
     }
 }
-set root [pwd]
-source [file join $root tcl measure.tcl]
 set folder $env(SIGNOFF_DIR)
 set header $env(SIGNOFF_HEADER)
-foreach path [list $header $env(SIGNOFF_NETLIST) [file join $root spice pawgap_core.spice] [file join $root benches dc_rig.spice]] {
-    if {![file readable $path]} {
-        fail "$path: missing"
-    }
-}
 
 # Keep only the named mismatch groups when asked, for the error terms of the budget
 if {[info exists ::env(PAWGAP_MISMATCH)]} {
     set keep [split $::env(PAWGAP_MISMATCH) ,]
     foreach group $keep {
         if {$group ni {mos res cap hbt}} {
-            fail "PAWGAP_MISMATCH: unknown group '$group' (mos, res, cap, hbt)"
+            procedure::fail "PAWGAP_MISMATCH: unknown group '$group' (mos, res, cap, hbt)"
         }
     }
     set source [open $header]
@@ -50,125 +53,62 @@ if {[info exists ::env(PAWGAP_MISMATCH)]} {
     set sink [open $header w]
     puts -nonewline $sink $text
     close $sink
-    progress "mismatch kept for [join $keep {, }] only"
+    procedure::progress "mismatch kept for [join $keep {, }] only"
 }
 
-# Write the deck
-set deck [file join $folder trim.sp]
-set out [open $deck w]
-puts $out "* trim search at DC"
-puts $out ".include $header"
-puts $out ".include $env(SIGNOFF_NETLIST)"
-set source [open [file join $root benches dc_rig.spice]]
-puts $out [string map [list {$ROOT} $root] [read $source]]
-close $source
-puts $out "Vvdd vdd 0 {vdd}"
-puts $out ".end"
-close $out
+set deck [procedure::write_deck $root $folder $mode $header $env(SIGNOFF_NETLIST)]
+procedure::start $mode $deck $env(SIGNOFF_DVDD)
 
-# Start ngspice in pipe mode and keep it for the whole search
-set spice [open "|ngspice -p [list $deck] 2>@1" r+]
-fconfigure $spice -buffering line
-set log [open [file join $folder trim.log] w]
-set marker 0
+# Calibrate at 27 C with slope code 32
+procedure::set_temperature $procedure::read_low
+procedure::set_slope 32
+lassign [procedure::search] code untrimmed va vb low
+procedure::progress [format "27 C, slope code 32: trim code %d, vref = %.5f V" $code $low]
 
-# Send one command and collect its output up to a unique marker
-proc ask {command} {
-    global spice log marker
-    incr marker
-    puts $spice $command
-    puts $spice "echo @@end$marker"
-    set lines {}
-    while {1} {
-        if {[gets $spice line] < 0} {
-            fail "ngspice ended during '$command'"
-        }
-        puts $log $line
-        if {[string trim $line] eq "@@end$marker"} {
-            break
-        }
-        if {[regexp {Timestep too small|could not be simulated|simulation\(s\) aborted|Error} $line]} {
-            fail "ngspice: $line (see trim.log)"
-        }
-        lappend lines $line
-    }
-    return $lines
-}
+# Read vref at 105 C with the same codes, as a part kept powered on the tester
+# hold must stay high there, or the FSM would search again between the two reads.
+procedure::set_temperature $procedure::read_high
+lassign [procedure::solve] va_hot vb_hot high
+set hold_lost [expr {[procedure::voltage hold] < $env(SIGNOFF_DVDD) / 2.0}]
+procedure::progress [format "105 C: vref = %.5f V, hold %s" $high [expr {$hold_lost ? "low" : "high"}]]
 
-# Solve the operating point and read one node voltage
-proc voltage {node} {
-    set lines [ask "print v($node)"]
-    foreach line $lines {
-        if {[regexp "v\\($node\\) = (\[-+0-9.eE\]+)" $line -> value]} {
-            return $value
-        }
-    }
-    fail "no value for v($node) in: [join $lines { | }]"
-}
+# Choose the slope code and search again at 27 C with it
+set fused [procedure::slope_code $low $high]
+set level [procedure::level_code $low]
+procedure::progress "slope code $fused from the two reads, $level from the 27 C read alone"
+procedure::set_temperature $procedure::read_low
+procedure::set_slope $fused
+lassign [procedure::search_again $code] code va vb vref
 
-proc solve {} {
-    ask op
-    return [list [voltage va] [voltage vb] [voltage vref]]
-}
-
-proc set_bit {bit high} {
-    ask "alter vcode$bit dc = $high"
-}
-
-set high $env(SIGNOFF_DVDD)
-
-# Read the untrimmed point at code 16
-lassign [solve] va vb vref
-set raw_error [expr {abs($vref - 1.0) * 100.0}]
-progress [format "code 16: va - vb = %.4f mV, vref = %.5f V" [expr {($va - $vb) * 1e3}] $vref]
-
-# Search from the top bit: a bit is kept while va stays above vb
-# The trial of bit 4 is code 16, the point just solved, so it is not solved again.
-set code 0
-foreach bit {4 3 2 1 0} {
-    if {$bit != 4} {
-        set_bit $bit $high
-        lassign [solve] va vb vref
-    }
-    set keep [expr {$va > $vb}]
-    progress [format "bit %d: va - vb = %.4f mV, %s" $bit [expr {($va - $vb) * 1e3}] [expr {$keep ? "kept" : "cleared"}]]
-    if {$keep} {
-        incr code [expr {1 << $bit}]
-    } else {
-        set_bit $bit 0
-    }
-}
-
-# Read the trimmed point, which the last trial already solved when it kept bit 0
-if {!$keep} {
-    lassign [solve] va vb vref
-}
-set error [expr {abs($vref - 1.0) * 100.0}]
-
-# Sweep temperature with the code held
-progress "sweeping temperature at code $code"
-ask "dc temp -40 105 5"
-set temperatures {}
-set sweep {}
-foreach line [ask "print v(vref)"] {
-    if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s*$} $line -> temperature value]} {
-        lappend temperatures $temperature
-        lappend sweep $value
-    }
-}
-if {[llength $temperatures] != 30} {
-    fail "temperature sweep gave [llength $temperatures] points, 30 expected (see trim.log)"
-}
+# Sweep temperature with both codes held
+procedure::progress "sweeping temperature at trim code $code and slope code $fused"
+set raw [expr {$mode eq "drift" ? [file join $folder drift.raw] : ""}]
+lassign [procedure::sweep $raw] temperatures sweep
 set drift [measure::box_drift $temperatures $sweep]
 set slope [measure::slope $temperatures $sweep]
-puts $spice quit
-catch {close $spice}
-close $log
+
+# Repeat for the single-temperature code when asked
+if {$single} {
+    procedure::set_slope $level
+    lassign [procedure::search_again $code] code_single va_single vb_single vref_single
+    procedure::progress "sweeping temperature at trim code $code_single and slope code $level"
+    lassign [procedure::sweep] temperatures_single sweep_single
+    set drift_single [measure::box_drift $temperatures $sweep_single]
+}
+procedure::stop
 
 puts "trim_code = $code"
+puts "slope_code = $fused"
+puts "slope_code_single = $level"
+puts "hold_lost = $hold_lost"
 puts [format "clamp_offset_mv = %.5f" [expr {($va - $vb) * 1e3}]]
 puts [format "vref_v = %.6f" $vref]
-puts [format "vref_raw_err_pct = %.5f" $raw_error]
-puts [format "vref_err_pct = %.5f" $error]
+puts [format "vref_raw_err_pct = %.5f" [expr {abs($untrimmed - 1.0) * 100.0}]]
+puts [format "vref_cal_err_pct = %.5f" [expr {abs($low - 1.0) * 100.0}]]
+puts [format "vref_err_pct = %.5f" [expr {abs($vref - 1.0) * 100.0}]]
 puts [format "drift_ppm = %.4f" $drift]
 puts [format "slope_ppm = %.4f" $slope]
+if {$single} {
+    puts [format "vref_single_err_pct = %.5f" [expr {abs($vref_single - 1.0) * 100.0}]]
+    puts [format "drift_single_ppm = %.4f" $drift_single]
+}
