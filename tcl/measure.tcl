@@ -302,3 +302,19 @@ proc measure::peak {times values from} {
     }
     return $highest
 }
+
+# Secant slope between two points in ppm/C of their mean
+proc measure::secant_slope {t1 v1 t2 v2} {
+    set caller secant_slope
+    foreach {name value} [list "first temperature" $t1 "first voltage" $v1 "second temperature" $t2 "second voltage" $v2] {
+        number $caller $name $value
+    }
+    if {$t2 == $t1} {
+        error "$caller: both points lie at $t1 C"
+    }
+    set mean [expr {($v1 + $v2) / 2.0}]
+    if {$mean == 0} {
+        error "$caller: voltage has a mean of zero"
+    }
+    return [expr {($v2 - $v1) / (abs($mean) * ($t2 - $t1)) * 1e6}]
+}

@@ -219,6 +219,21 @@ proc procedure::sweep {{raw ""}} {
     return [list $temperatures $values]
 }
 
+# Solve at two temperatures with the codes held and return both vref values
+proc procedure::two_temperatures {low high} {
+    ask "dc temp $low $high [expr {$high - $low}]"
+    set values {}
+    foreach line [ask "print v(vref)"] {
+        if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s*$} $line -> temperature value]} {
+            lappend values $value
+        }
+    }
+    if {[llength $values] != 2} {
+        fail "sweep from $low C to $high C gave [llength $values] points, 2 expected"
+    }
+    return $values
+}
+
 # Invert gain * ln((1 + spread * code) / (1 + 32 * spread)) = change, rounded into 0 to 63
 proc procedure::code_for {change gain spread} {
     foreach {name value} [list change $change gain $gain spread $spread] {

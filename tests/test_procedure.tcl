@@ -1,0 +1,60 @@
+# Trim procedure arithmetic and secant slope tests
+
+source [file join $::root tcl measure.tcl]
+source [file join $::root tcl procedure.tcl]
+
+# 0.999 V at -40 C and 1.001 V at 105 C: 0.002 / (1.000 * 145) * 1e6 = 13.7931 ppm/C.
+# A slope over the end value or over 146 C gives 13.779 or 13.699.
+case "secant slope of a known rise, given in either order" {
+    check_near [measure::secant_slope -40 0.999 105 1.001] 13.7931 0.0005 "rising"
+    check_near [measure::secant_slope 105 1.001 -40 0.999] 13.7931 0.0005 "reversed"
+    check_near [measure::secant_slope -40 1.001 105 0.999] -13.7931 0.0005 "falling"
+}
+
+case "secant slope refuses a garbled or degenerate input" {
+    check_error "*not a finite number*" {measure::secant_slope -40 abc 105 1.0}
+    check_error "*not a finite number*" {measure::secant_slope -40 0.99 105 nan}
+    check_error "*both points lie at*" {measure::secant_slope 27 0.99 27 1.0}
+    check_error "*mean of zero*" {measure::secant_slope -40 -1 105 1}
+}
+
+# With a gain of 620 ppm/C and a spread of 0.0065, code 40 lies
+# 620 ln(1.26 / 1.208) = 26.1303 ppm/C above code 32. Half the gain would give
+# code 48, and a change of the other sign code 24.
+case "code for a known change about code 32, in both directions" {
+    check_equal [procedure::code_for 26.1303 620 0.0065] 40 "up"
+    check_equal [procedure::code_for 0 620 0.0065] 32 "none"
+    check_equal [procedure::code_for -26.1303 620 0.0065] 24 "down"
+    check_equal [procedure::code_for 26.1303 310 0.0065] 48 "half the gain"
+    check_equal [procedure::code_for 5000 620 0.0065] 63 "above the range"
+    check_equal [procedure::code_for -5000 620 0.0065] 0 "below the range"
+}
+
+case "code for refuses a garbled input" {
+    check_error "*change*not a finite number*" {procedure::code_for x 620 0.0065}
+    check_error "*must be positive*" {procedure::code_for 1 0 0.0065}
+    check_error "*must be positive*" {procedure::code_for 1 620 -0.0065}
+}
+
+# Vref 1.0 V at 27 C and 0.99811784 V at 105 C is a secant slope of -24.1303
+# ppm/C, 26.1303 below the design value of 2, so the procedure moves to code 40.
+# The two reads swapped give +24.2 ppm/C, and code 25.
+case "slope code from the two reads of a part" {
+    check_equal [procedure::slope_code 1.0 0.9981178377] 40 "reads in order"
+    check_equal [procedure::slope_code 0.9981178377 1.0] 25 "reads swapped"
+    check_equal [procedure::slope_code 1.0 [expr {1.0 + 2.0e-6 * 78}]] 32 "design slope"
+}
+
+# 1.00777159 V at 27 C sits 0.1546 ln(1.094 / 1.1504) = -7.7716 mV from
+# code 32 to code 20, so the single-temperature variant moves to code 20.
+case "level code from the 27 C read alone" {
+    check_equal [procedure::level_code 1.0077715880] 20 "high part"
+    check_equal [procedure::level_code 1.0] 32 "nominal part"
+    check [expr {[procedure::level_code 0.99] > 32}] "a low part needs a higher code"
+}
+
+case "slope and level code refuse a garbled read" {
+    check_error "*not a positive number*" {procedure::slope_code "" 1.0}
+    check_error "*not a positive number*" {procedure::slope_code 1.0 -0.5}
+    check_error "*not a positive number*" {procedure::level_code inf}
+}
