@@ -39,10 +39,10 @@ Cload vref 0 2p
 
 .options method=gear reltol=1e-4
 .control
-save v(vref) v(vdd) v(ready) @n.xcore.xstart.xminj.nsg13_hv_nmos[ids]
+save v(vref) v(vdd) v(ready) @n.xcore.xstart.xminj.nsg13_hv_pmos[ids]
 tran 1u 1.1m 0 0.2u
 meas tran vref_v avg v(vref) from=1.05m to=1.1m
-meas tran inject_a avg @n.xcore.xstart.xminj.nsg13_hv_nmos[ids] from=1.05m to=1.1m
+meas tran inject_a avg @n.xcore.xstart.xminj.nsg13_hv_pmos[ids] from=1.05m to=1.1m
 let inject_na = abs(inject_a) * 1e9
 echo "vref_v = $&vref_v"
 echo "inject_na = $&inject_na"

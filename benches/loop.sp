@@ -27,7 +27,7 @@ Rslope1 slope1_drive slope1 1k
 Rslope0 slope0_drive slope0 1k
 
 * core cells as in pawgap_core, with sb and sa cut between the clamp pair and Rt
-Xmirror sa_clamp sb_clamp da db vref pg pc vdd 0 pawgap_mirror
+Xmirror sa_clamp sb_clamp da db vref pg pc vdd 0 ng pawgap_mirror
 Xnpn vb q1 0 pawgap_npn
 Xres sa sb va vb q1 vref 0 pawgap_res
 Xtrim t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa sb va vb pg pc vdd 0 pawgap_trim
@@ -43,7 +43,7 @@ Xshift_s3 slope3 s3 s3_b vdd dvdd 0 pawgap_lvshift
 Xshift_s2 slope2 s2 s2_b vdd dvdd 0 pawgap_lvshift
 Xshift_s1 slope1 s1 s1_b vdd dvdd 0 pawgap_lvshift
 Xshift_s0 slope0 s0 s0_b vdd dvdd 0 pawgap_lvshift
-Xstart pg kick vdd 0 pawgap_start
+Xstart pg ng kick vdd 0 pawgap_start
 Xready pg kick ready hold vdd dvdd 0 pawgap_ready
 
 * probes: series voltage and shunt current injection on the far side of each cut
@@ -59,12 +59,12 @@ Istep pg 0 dc 0
 Ista 0 va pwl(0 0 10u 0 10.01u 20n)
 
 * a second core with the source of M6 held, which breaks the loop through vb
-Xmirror_b sa_b sb_hold da_b db_b vref_b pg_b pc_b vdd 0 pawgap_mirror
+Xmirror_b sa_b sb_hold da_b db_b vref_b pg_b pc_b vdd 0 ng_b pawgap_mirror
 Xnpn_b vb_b q1_b 0 pawgap_npn
 Xres_b sa_b sb_b va_b vb_b q1_b vref_b 0 pawgap_res
 Xtrim_b t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b sa_b sb_b va_b vb_b pg_b pc_b vdd 0 pawgap_trim
 Xslope_b s5_b s4_b s3_b s2_b s1_b s0_b vb_b pg_b pc_b vdd 0 pawgap_slope
-Xstart_b pg_b kick_b vdd 0 pawgap_start
+Xstart_b pg_b ng_b kick_b vdd 0 pawgap_start
 Vhold sb_hold 0 dc 0.66
 Istep_b pg_b 0 dc 0
 Rload_b vref_b 0 10meg

@@ -2,7 +2,7 @@
 
 Vvdd vdd 0 {vdd}
 
-Xdut sa sb da db vref pg pc vdd 0 pawgap_mirror
+Xdut sa sb da db vref pg pc vdd 0 ng pawgap_mirror
 
 * branch loads
 * With a resistor on both sides the clamp holds sa = sb at any current, so the

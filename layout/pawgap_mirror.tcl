@@ -259,6 +259,7 @@ foreach {name layer x y} [list \
         vref m3 0.0 $bus_y(vref) \
         pg m3 [expr {$pitch + 1.0}] $pg_y \
         pc m3 $pitch $pc_y \
+        ng m3 0.0 $nbus_y(ng) \
         vdd m3 0.0 $bus_y(vdd) \
         vss m3 0.0 $nbus_y(vss)] {
     port_label $name $layer $x $y $index

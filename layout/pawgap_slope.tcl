@@ -20,7 +20,7 @@ proc track {x y1 y2 {width 0.4}} {
 }
 
 # Metal2 stub across a row, with a Via2 onto the track at x
-# The strips of a w = 2 um device span y - 1.065 to y + 0.875 about its origin.
+# The strips of a w = 1 um device span y - 0.565 to y + 0.375 about its origin.
 proc stub {x1 x2 y x} {
     rect m2 $x1 [expr {$y - 0.395}] $x2 [expr {$y + 0.205}]
     cut via2 $x [expr {$y - 0.095}] 0.15
@@ -28,16 +28,16 @@ proc stub {x1 x2 y x} {
 
 # Via2 from a gate pad onto the strap at x
 proc gate_via {x y {half 0.3}} {
-    rect via2 [expr {$x - $half}] [expr {$y + 1.025}] [expr {$x + $half}] [expr {$y + 1.225}]
+    rect via2 [expr {$x - $half}] [expr {$y + 0.525}] [expr {$x + $half}] [expr {$y + 0.725}]
 }
 
 # Device cells
-# One row of gate contacts on top puts the pad 1.125 um above the origin and
+# One row of gate contacts on top puts the pad 0.625 um above the origin and
 # the channel centre 0.095 um below it.
 set opts {nf 1 topc 1 botc 0 doports 0 guard 0}
-set unit_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 75 {*}$opts]
-set cascode_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 10 {*}$opts]
-set switch_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 1 {*}$opts]
+set unit_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 39.5 {*}$opts]
+set cascode_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 5 {*}$opts]
+set switch_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 1 {*}$opts]
 load pawgap_slope
 
 # Column of units, top half
@@ -56,7 +56,7 @@ set upper {
     4 5 4 2
 }
 set column_order [concat $upper 0 [lreverse $upper]]
-set pitch 2.8
+set pitch 1.8
 set rows [llength $column_order]
 set half_rows [expr {($rows - 1) / 2}]
 
@@ -80,19 +80,19 @@ set ring_top [expr {$y_top + 3.3}]
 
 # Columns, um
 set x_unit 0.0
-set x_cascode 51.7
-set x_source -38.07
+set x_cascode 31.45
+set x_source -20.32
 set x_pg -6.0
 set x_unit_dummy 6.0
-set x_pc 50.5
-set x_cascode_dummy 52.9
-set unit_drain 37.59
-set cascode_source 46.61
-set cascode_drain 56.79
+set x_pc 30.25
+set x_cascode_dummy 32.65
+set unit_drain 19.84
+set cascode_source 28.86
+set cascode_drain 34.04
 
 # Tracks between units and cascodes, and right of the cascodes
-array set u_track {5 40.7 4 41.5 3 42.3 2 43.1 1 43.9 0 44.7 D 45.5}
-array set c_track {D 59.4 5 61.4 4 63.8 3 66.2 2 68.6 1 71.0 0 73.4}
+array set u_track {5 22.95 4 23.75 3 24.55 2 25.35 1 26.15 0 26.95 D 27.75}
+array set c_track {D 36.65 5 38.65 4 41.05 3 43.45 2 45.85 1 48.25 0 50.65}
 set bits {5 4 3 2 1 0}
 array set count {}
 
@@ -159,30 +159,29 @@ foreach bit $bits {
     rect m2 [expr {$x_switch + 0.59}] [expr {$y_vb - 0.2}] [expr {$x_switch + 0.89}] [expr {$y_switch + 0.2}]
 
     # Take the gate down to its pin
-    rect m2 [expr {$x_switch - 0.2}] [expr {$y_switch + 0.98}] [expr {$x_switch + 0.2}] [expr {$y_switch + 1.6}]
-    cut via2 $x_switch [expr {$y_switch + 1.35}] 0.15
-    track $x_switch $y_pins [expr {$y_switch + 1.5}] 0.3
+    rect m2 [expr {$x_switch - 0.2}] [expr {$y_switch + 0.48}] [expr {$x_switch + 0.2}] [expr {$y_switch + 1.1}]
+    cut via2 $x_switch [expr {$y_switch + 0.85}] 0.15
+    track $x_switch $y_pins [expr {$y_switch + 1.0}] 0.3
 }
 set x_first [expr {$c_track(5) + 1.28}]
 set x_last [expr {$c_track(0) + 1.58}]
 rect m2 $x_first [expr {$y_vb - 0.2}] $x_last [expr {$y_vb + 0.2}]
 
 # Well, its tie ring and a tie strip between units and cascodes
-set ring_left -40.6
-set ring_right 77.2
+set ring_left -22.85
+set ring_right 54.45
 set ring_bottom [expr {$y_pins - 1.5}]
 rect nwell [expr {$ring_left - 0.7}] [expr {$ring_bottom - 0.7}] [expr {$ring_right + 0.7}] [expr {$ring_top + 0.7}]
 ring nsd nsc $ring_left $ring_bottom $ring_right $ring_top
-tie nsd nsc 39.3 $ring_bottom 39.9 $ring_top
+tie nsd nsc 21.55 $ring_bottom 22.15 $ring_top
 
 # Add tie rows across the units
-# The middle of a 75 um channel lies 37.5 um from its ends, so only ties
-# along the rows keep it within the 20 um of LU.a.
+# Tie rows across the column keep every channel well inside the 20 um of LU.a.
 foreach row $tie_after {
     set y [expr {[row_y $row] + ($pitch + $tie_gap) / 2.0}]
     foreach side {1 -1} {
         set y_tie [expr {$side * $y}]
-        tie nsd nsc $ring_left [expr {$y_tie - 0.3}] 39.9 [expr {$y_tie + 0.3}]
+        tie nsd nsc $ring_left [expr {$y_tie - 0.3}] 22.15 [expr {$y_tie + 0.3}]
     }
 }
 

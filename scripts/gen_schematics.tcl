@@ -68,11 +68,11 @@ write_cell xschem/pawgap_trim.sch "5-bit steered trim current" $devices \
 set devices {}
 foreach bit {5 4 3 2 1 0} {
     set top [expr {(1 << $bit) - 1}]
-    lappend devices [list hv_pmos Mu$bit\[$top:0\] {w=2u l=75u} [list u$bit pg vdd vdd] \
-        [expr {$bit == 5 ? "unit about 1/230 of M1, about 3.6 ppm/C of slope; 2 um wide so its share of M1 moves by 2.5 % over temperature" : ""}]]
-    lappend devices [list hv_pmos Mc$bit\[$top:0\] {w=2u l=10u} [list c$bit pc u$bit vdd] \
+    lappend devices [list hv_pmos Mu$bit\[$top:0\] {w=1u l=39.5u} [list u$bit pg vdd vdd] \
+        [expr {$bit == 5 ? "unit about 1/184 of M1, about 3.6 ppm/C of slope at code 0; 39.5 um2, so that the 63 units add only 2500 um2 of gate to pg" : ""}]]
+    lappend devices [list hv_pmos Mc$bit\[$top:0\] {w=1u l=5u} [list c$bit pc u$bit vdd] \
         [expr {$bit == 5 ? "cascode at the current density of M1c, so the unit sees the drain voltage of M1" : ""}]]
-    lappend devices [list hv_pmos Ms$bit {w=2u l=1u} [list vb s${bit}_b c$bit vdd] \
+    lappend devices [list hv_pmos Ms$bit {w=1u l=1u} [list vb s${bit}_b c$bit vdd] \
         [expr {$bit == 5 ? "bit 1 adds its units to Q2; bit 0 leaves them without current" : ""}]]
 }
 write_cell xschem/pawgap_slope.sch "6-bit slope current into Q2" $devices \

@@ -3,7 +3,7 @@
 .subckt pawgap_core trim4 trim3 trim2 trim1 trim0 slope5 slope4 slope3 slope2 slope1 slope0 vref va vb ready hold vdd dvdd vss
 
 * clamped branches, their source resistors and output
-Xmirror sa sb da db vref pg pc vdd vss pawgap_mirror
+Xmirror sa sb da db vref pg pc vdd vss ng pawgap_mirror
 Xnpn vb q1 vss pawgap_npn
 Xres sa sb va vb q1 vref vss pawgap_res
 
@@ -25,7 +25,7 @@ Xshift_s1 slope1 s1 s1_b vdd dvdd vss pawgap_lvshift
 Xshift_s0 slope0 s0 s0_b vdd dvdd vss pawgap_lvshift
 
 * start-up and ready
-Xstart pg kick vdd vss pawgap_start
+Xstart pg ng kick vdd vss pawgap_start
 Xready pg kick ready hold vdd dvdd vss pawgap_ready
 
 .ends pawgap_core

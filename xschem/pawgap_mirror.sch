@@ -107,7 +107,7 @@ C {lab_pin.sym} 1720 0 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/rhigh.sym} 20 120 0 0 {name=Rb1 w=1e-6 l=61.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=86k}
 C {sg13g2_pr/rhigh.sym} 720 120 0 0 {name=Rb2 w=1e-6 l=74.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1 value=106k}
 C {lab_pin.sym} 660 60 0 0 {name=l17 lab=nc}
-C {lab_pin.sym} 660 185 0 0 {name=l18 lab=ng}
+C {iopin.sym} 660 185 0 1 {name=p10 lab=ng}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M5c l=2u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 250 0 0 {name=l19 lab=nc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 250 0 0 {name=M6c l=2u w=80u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
