@@ -1,6 +1,6 @@
 # Layout of the slope DAC
 
-The slope DAC (pawgap_slope) is one column of 77 rows at a pitch of 2.8 um. Each row holds one 2 um by 75 um unit with its 2 um by 10 um cascode to the right, and the unit drain runs straight into the cascode source in Metal2, so the cascode column repeats the order of the unit column. The six 2 um by 1 um switches sit in one row below the column, each under the track of its bit. Every device is drawn by Magic's sg13_hv_pmos generator with one row of gate contacts on top, as in the trim DAC.
+The slope DAC (pawgap_slope) is one column of 77 rows at a pitch of 1.8 um. Each row holds one 1 um by 39.5 um unit with its 1 um by 5 um cascode to the right, and the unit drain runs straight into the cascode source in Metal2, so the cascode column repeats the order of the unit column. The six 1 um by 1 um switches sit in one row below the column, each under the track of its bit. Every device is drawn by Magic's sg13_hv_pmos generator with one row of gate contacts on top, as in the trim DAC.
 
 ![Layout of pawgap_slope](../img/pawgap_slope_layout.png)
 
@@ -26,11 +26,11 @@ The dummy rows at both ends (±38) give the end units the same neighbours as the
 
 ## Well and substrate ties
 
-The middle of a 75 um channel lies 37.5 um from its own source and drain, so ties at the ends of the units cannot meet LU.a (P+ within 20 um of an N-well tie). Three tie rows cross the unit column in each half, in 3 um gaps between the dummy rows ±5 and ±6, ±17 and ±18, and ±29 and ±30 (at ±16.9 um, ±53.5 um and ±90.1 um). The gaps are mirrored about row 0, so every centroid stays on it. The farthest channel is then about 18 um from a tie. An N-well ring closes the block, and a vertical tie strip runs between the unit drains and the tracks, which keeps every cascode channel within 17 um of a tie.
+Three tie rows cross the unit column in each half, in 3 um gaps between the dummy rows ±5 and ±6, ±17 and ±18, and ±29 and ±30 (at ±11.4 um, ±36.0 um and ±60.6 um), and the vdd strap runs along the source ends of the units. The gaps are mirrored about row 0, so every centroid stays on it. The middle of a 39.5 um channel lies less than 20 um from the source strap and from the nearest tie row, which LU.a (P+ within 20 um of an N-well tie) needs. An N-well ring closes the block, and a vertical tie strip runs between the unit drains and the tracks, which keeps every cascode channel within 17 um of a tie.
 
 A P+ substrate ring surrounds the N-well. The block has no N+ outside the well, so LU.b has nothing to measure.
 
-If you lengthen the units or add rows, keep the tie rows less than 40 um apart and check the LU.a distance at the middle of the channels.
+If you lengthen the units or add rows, keep the tie rows less than 40 um apart and check the LU.a distance at the middle of the channels. The units were first drawn 2 um by 75 um at a pitch of 2.8 um (123 um by 249 um); the note on the slope DAC unit says why they shrank.
 
 ## Wiring
 
@@ -61,27 +61,26 @@ The block bench (`benches/pawgap_slope_block.sp`) biases pg and pc from a copy o
 
 | Figure | Value |
 |---|---|
-| Size | 123.46 um by 249.16 um (30,761 um2) |
+| Size | 82.96 um by 173.16 um (14,365 um2) |
 | Extracted devices | 160 sg13_hv_pmos, 28 of them dummies |
 | DRC, LVS, project rules | 0 errors, match, 0 violations |
-| Wiring capacitance | pg 1386 fF, pc 226 fF, 1999 fF in all |
 
 | Corner | Unit current (nA) | Step error (% of an LSB) | Worst step (% of an LSB) |
 |---|---|---|---|
-| tt | 13.58 | 0.085 | 0.13 |
-| ss_cold | 13.78 | 0.065 | 0.10 |
-| ff_hot | 13.40 | 0.95 | 0.60 |
-| ss_cold_high | 13.78 | 0.093 | 0.14 |
-| ff_hot_low | 13.40 | 0.76 | 0.48 |
-| res_wcs_hbt_bcs | 13.58 | 0.085 | 0.13 |
-| res_bcs_hbt_wcs | 13.58 | 0.086 | 0.13 |
-| ss_res_bcs | 13.79 | 0.066 | 0.10 |
-| ff_res_wcs | 13.40 | 0.95 | 0.60 |
+| tt | 13.63 | 0.0856 | 0.13 |
+| ss_cold | 14.19 | 0.0631 | 0.095 |
+| ff_hot | 13.13 | 0.535 | 0.41 |
+| ss_cold_high | 14.19 | 0.0901 | 0.14 |
+| ff_hot_low | 13.12 | 0.434 | 0.32 |
+| res_wcs_hbt_bcs | 13.62 | 0.0849 | 0.13 |
+| res_bcs_hbt_wcs | 13.63 | 0.0862 | 0.13 |
+| ss_res_bcs | 14.19 | 0.0647 | 0.098 |
+| ff_res_wcs | 13.12 | 0.535 | 0.41 |
 
-The limit is 2 % of an LSB at every corner. The unit current is 1/184 of M1, close to the W/L ratio of 187.5.
+The limit is 2 % of an LSB at every corner. The unit current is 1/184 of M1 at tt (`signoff run signoff/pawgap_slope.toml`, extracted block).
 
-At tt the schematic gives the same step error within 0.001 % of an LSB, so the figure comes from the circuit and not from the layout. Almost all of it is the simulator's node shunt (rshunt = 1e12, which every configuration of the project sets). Each bit has two inner nodes, u and c, near 3 V and 1.3 V, and their shunts take about 4 pA from every bit that is on, whatever its weight. The step at the carry from code 31 to 32 reads 0.13 % of an LSB high for that reason, and the bench without rshunt gives 0.002 % at tt. The switch sources settle at different levels (1.43 V for bit 5 and 1.29 V for bit 0 at tt), but moving c5 between the two levels changes the current of bit 5 by less than 1 ppm.
+With the first 2 um units, the schematic gave the same step error at tt within 0.001 % of an LSB, so the figure comes from the circuit and not from the layout; this was not repeated at 1 um. Almost all of it is the simulator's node shunt (rshunt = 1e12, which every configuration of the project sets). Each bit has two inner nodes, u and c, near 3 V and 1.3 V, and their shunts take about 4 pA from every bit that is on, whatever its weight. The step at the carry from code 31 to 32 reads 0.13 % of an LSB high for that reason, and the bench without rshunt gives 0.002 % at tt. The switch sources settle at different levels (1.43 V for bit 5 and 1.29 V for bit 0 at tt with the 2 um units), but moving c5 between the two levels changes the current of bit 5 by less than 1 ppm.
 
-At ff_hot the worst code is 0, where the six off switches leak about 0.13 nA into vb. A gate 0.3 V above vdd cuts the figure to 0.34 %, so the leak is the switches' channel and not their drain junctions, and the bench without rshunt gives the same 0.96 %. The schematic gives 1.28 % there.
+At ff_hot the worst code is 0, where the six off switches leak into vb (0.54 % of an LSB). With the first 2 um units the figure was 0.95 %, and a gate 0.3 V above vdd cut it to 0.34 %, so the leak is the switches' channel and not their drain junctions.
 
 One cascode of bit 5 moved onto c4 gives 2060 % of an LSB, so a misplaced unit fails the row by far. The bench draws no mismatch.
