@@ -165,31 +165,11 @@ flow:
 gates: netlist
 	signoff sim $(CONFIG) gates --corner tt
 
-# Run the tests and sign off the drawn blocks, the whole reference and its crossings side by side.
-# The crossings write outside the tree, because the planted fault of the whole reference
-# copies the tree while it runs.
-BLOCKS := $(foreach cell,$(DRAWN),signoff/pawgap_$(cell).toml)
-CROSSINGS_OUT := $(or $(TMPDIR),/tmp)/pawgap-crossings-$(shell id -u)-$(notdir $(CURDIR))
-
+# Run the tests and sign off the drawn blocks, the whole reference and its crossings side by side,
+# reporting each part as it ends. The crossings write outside the tree, because the planted
+# faults of the whole reference copy the tree while it runs.
 test: netlist layout build/pex/pawgap_npn.spice
-	@mkdir -p build/logs
-	@echo "== the Tcl tests, the rule script and its tests, the drawn blocks, the whole reference and its crossings, side by side"
-	@$(MAKE) --no-print-directory test-tcl > build/logs/test-tcl.log 2>&1 & tcl=$$!; \
-	$(MAKE) --no-print-directory test-rules rules > build/logs/rules.log 2>&1 & rules=$$!; \
-	( status=0; for config in $(BLOCKS); do \
-	    echo "== signoff run $$config"; signoff run $$config || status=1; \
-	  done; exit $$status ) > build/logs/blocks.log 2>&1 & blocks=$$!; \
-	signoff run signoff/pawgap_crossings.toml --out $(CROSSINGS_OUT) > build/logs/pawgap_crossings.log 2>&1 & crossings=$$!; \
-	signoff run signoff/pawgap.toml > build/logs/pawgap.log 2>&1; whole=$$?; \
-	wait $$tcl; s_tcl=$$?; wait $$rules; s_rules=$$?; wait $$blocks; s_blocks=$$?; wait $$crossings; cross=$$?; \
-	echo "== make test-tcl (exit $$s_tcl)"; cat build/logs/test-tcl.log; \
-	echo "== make test-rules rules (exit $$s_rules)"; cat build/logs/rules.log; \
-	echo "== the drawn blocks (exit $$s_blocks)"; cat build/logs/blocks.log; \
-	echo "== signoff run signoff/pawgap.toml (exit $$whole)"; cat build/logs/pawgap.log; \
-	echo "== signoff run signoff/pawgap_crossings.toml (exit $$cross, report in $(CROSSINGS_OUT))"; \
-	cat build/logs/pawgap_crossings.log; \
-	test $$s_tcl -eq 0 -a $$s_rules -eq 0 -a $$s_blocks -eq 0 -a $$whole -eq 0 -a $$cross -eq 0
-	tclsh scripts/datasheet.tcl build/signoff/pawgap
+	bash scripts/test.sh
 
 clean:
 	rm -rf build

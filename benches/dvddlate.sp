@@ -37,7 +37,7 @@ Ctrim0 trim0 0 5f
 
 .control
 save v(vref) v(done) i(vvdd) v(xdut.va) v(xdut.vb)
-tran 0.1u 260u 0 0.1u
+tran 0.1u 200u 0 0.1u
 
 * battery current while the logic supply is still off
 meas tran early_a avg i(vvdd) from=80u to=95u
@@ -49,8 +49,8 @@ meas tran done_at when v(done)=0.5 rise=1
 let done_us = done_at * 1e6
 echo "done_us = $&done_us"
 let clamp = v(xdut.va) - v(xdut.vb)
-meas tran offset_v avg clamp from=250u to=260u
-meas tran vref_end avg v(vref) from=250u to=260u
+meas tran offset_v avg clamp from=190u to=200u
+meas tran vref_end avg v(vref) from=190u to=200u
 let offset_mv = abs(offset_v) * 1e3
 let error_pct = abs(vref_end - 1) * 100
 echo "clamp_offset_mv = $&offset_mv"

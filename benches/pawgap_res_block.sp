@@ -2,9 +2,9 @@
 
 * sizes of the schematic, for the reference copy
 .param rhigh_w=4.7u rsil_w=1u
-.param r0h_l=247.2u r0s_l=115.5u
+.param r0h_l=246.0u r0s_l=114.95u
 .param r1h_l=1097.9u r1s_l=10199u
-.param routh_l=389.5u routs_l=3618u
+.param routh_l=389.1u routs_l=3614u
 .param rth_l=33.1u rts_l=650u
 
 Vvdd vdd 0 {vdd}

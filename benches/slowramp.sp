@@ -37,12 +37,12 @@ Ctrim0 trim0 0 5f
 
 .control
 save v(vref) v(done) v(vdd) v(xdut.va) v(xdut.vb)
-tran 0.2u 1.2m 0 0.1u
+tran 0.2u 1.06m 0 0.1u
 meas tran done_at when v(done)=0.5 rise=1
 meas tran done_vdd_v find v(vdd) at=done_at
 let clamp = v(xdut.va) - v(xdut.vb)
-meas tran offset_v avg clamp from=1.15m to=1.2m
-meas tran vref_end avg v(vref) from=1.15m to=1.2m
+meas tran offset_v avg clamp from=1.04m to=1.06m
+meas tran vref_end avg v(vref) from=1.04m to=1.06m
 let offset_mv = abs(offset_v) * 1e3
 let error_pct = abs(vref_end - 1) * 100
 echo "done_vdd_v = $&done_vdd_v"

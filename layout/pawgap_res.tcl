@@ -4,14 +4,14 @@
 set rhigh_width 4.7
 set rsil_width 1.0
 array set total {
-    r0h 247.2
+    r0h 246.0
     r1h 1097.9
-    routh 389.5
+    routh 389.1
     rtah 33.1
     rtbh 33.1
-    r0s 115.5
+    r0s 114.95
     r1s 10199.0
-    routs 3618.0
+    routs 3614.0
     rtas 650.0
     rtbs 650.0
 }

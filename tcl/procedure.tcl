@@ -9,13 +9,15 @@ namespace eval procedure {
 
     # Tester's program: secant slope from 27 C to 105 C and Vref at 27 C against the slope
     # code, both as gain * ln((1 + spread * code) / (1 + 32 * spread)) about code 32.
-    # The values come from the nominal design at tt on the extracted core.
-    variable design_slope 2.0
-    variable slope_gain 620.0
-    variable slope_spread 0.0065
+    # The values come from the nominal design at tt on the extracted core: secant slope
+    # and Vref at slope codes 0, 32 and 63, and the secant at code 32, which gives the
+    # least box drift.
+    variable design_slope 2.3
+    variable slope_gain 617.0
+    variable slope_spread 0.00605
     variable design_vref 1.0
-    variable vref_gain 0.1546
-    variable vref_spread 0.0047
+    variable vref_gain 0.1541
+    variable vref_spread 0.00475
     variable read_low 27.0
     variable read_high 105.0
 }

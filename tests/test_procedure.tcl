@@ -36,18 +36,26 @@ case "code for refuses a garbled input" {
     check_error "*must be positive*" {procedure::code_for 1 620 -0.0065}
 }
 
-# Vref 1.0 V at 27 C and 0.99811784 V at 105 C is a secant slope of -24.1303
-# ppm/C, 26.1303 below the design value of 2, so the procedure moves to code 40.
+# With the design values set to a slope of 2 ppm/C, a gain of 620 ppm/C and a
+# spread of 0.0065, Vref 1.0 V at 27 C and 0.99811784 V at 105 C is a secant
+# slope of -24.1303 ppm/C, 26.1303 below the design value, so the procedure moves to code 40.
 # The two reads swapped give +24.2 ppm/C, and code 25.
 case "slope code from the two reads of a part" {
+    set procedure::design_slope 2.0
+    set procedure::slope_gain 620.0
+    set procedure::slope_spread 0.0065
     check_equal [procedure::slope_code 1.0 0.9981178377] 40 "reads in order"
     check_equal [procedure::slope_code 0.9981178377 1.0] 25 "reads swapped"
     check_equal [procedure::slope_code 1.0 [expr {1.0 + 2.0e-6 * 78}]] 32 "design slope"
 }
 
-# 1.00777159 V at 27 C sits 0.1546 ln(1.094 / 1.1504) = -7.7716 mV from
-# code 32 to code 20, so the single-temperature variant moves to code 20.
+# With a gain of 0.1546 V and a spread of 0.0047, 1.00777159 V at 27 C sits
+# 0.1546 ln(1.094 / 1.1504) = -7.7716 mV from code 32 to code 20, so the
+# single-temperature variant moves to code 20.
 case "level code from the 27 C read alone" {
+    set procedure::design_vref 1.0
+    set procedure::vref_gain 0.1546
+    set procedure::vref_spread 0.0047
     check_equal [procedure::level_code 1.0077715880] 20 "high part"
     check_equal [procedure::level_code 1.0] 32 "nominal part"
     check [expr {[procedure::level_code 0.99] > 32}] "a low part needs a higher code"

@@ -28,7 +28,7 @@ T {Same rsil share as Rta} 810 -440 0 0 0.2 0.2 {}
 T {Sets the PTAT weight Rout/R0.
 Same width as R1h and Routh, so both
 weights are ratios of matched rhigh.
-1162 um2: 0.15 % one sigma} 150 -190 0 0 0.2 0.2 {}
+1156 um2: 0.15 % one sigma} 150 -190 0 0 0.2 0.2 {}
 T {About 1 % of R0 in rsil,
 the second curvature knob} 150 20 0 0 0.2 0.2 {}
 T {Sets the CTAT weight Rout/R1.
@@ -37,7 +37,7 @@ T {18 % of R1 in rsil bends
 Vref against the curvature
 of VBE} 590 20 0 0 0.2 0.2 {}
 T {Vref follows Rout one for one.
-1831 um2: 0.12 % one sigma} 1030 -190 0 0 0.2 0.2 {}
+1829 um2: 0.12 % one sigma} 1030 -190 0 0 0.2 0.2 {}
 T {18 % of Rout in rsil,
 the same share as R1} 1030 20 0 0 0.2 0.2 {}
 T {One 50 um segment at
@@ -81,12 +81,12 @@ N -120 200 440 200 {lab=vss}
 N 440 200 880 200 {lab=vss}
 N 880 200 1340 200 {lab=vss}
 N 1340 200 1400 200 {lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 -150 0 0 {name=R0h value=72.3k w=4.7e-6 l=247.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 0 50 0 0 {name=R0s value=812 w=1e-6 l=115.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -150 0 0 {name=R0h value=71.9k w=4.7e-6 l=246.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 50 0 0 {name=R0s value=808 w=1e-6 l=114.95e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 440 -150 0 0 {name=R1h value=321.0k w=4.7e-6 l=1097.9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 440 50 0 0 {name=R1s value=71.67k w=1e-6 l=10199e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 880 -150 0 0 {name=Routh value=113.9k w=4.7e-6 l=389.5e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 880 50 0 0 {name=Routs value=25.42k w=1e-6 l=3618e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 880 -150 0 0 {name=Routh value=113.8k w=4.7e-6 l=389.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 880 50 0 0 {name=Routs value=25.40k w=1e-6 l=3614e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 220 -610 0 0 {name=Rtah value=9.67k w=4.7e-6 l=33.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 220 -410 0 0 {name=Rtas value=4.51k w=1e-6 l=650e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 660 -610 0 0 {name=Rtbh value=9.67k w=4.7e-6 l=33.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
