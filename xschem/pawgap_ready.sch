@@ -117,6 +117,10 @@ N 1520 -205 1520 120 {lab=run}
 C {lab_pin.sym} 1520 -205 0 1 {name=l33 sig_type=std_logic lab=run}
 N 1520 180 1520 700 {lab=vss}
 C {capa.sym} 1500 400 0 0 {name=Crun m=1 value=10f}
+C {capa.sym} 1760 400 0 0 {name=Cbl[19:1] m=1 value=2f}
+C {lab_pin.sym} 1760 370 0 1 {name=l142 sig_type=std_logic lab=bl[19:1]}
+C {lab_pin.sym} 1760 430 0 1 {name=l143 sig_type=std_logic lab=vss}
+T {wire loads of the leaker nodes} 1700 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 370 0 1 {name=l34 sig_type=std_logic lab=run}
 C {lab_pin.sym} 1500 430 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1940 -560 0 0 {name=Mbl19 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

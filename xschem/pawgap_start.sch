@@ -68,6 +68,11 @@ N 520 35 520 120 {lab=kick}
 C {lab_pin.sym} 520 35 0 1 {name=l22 sig_type=std_logic lab=kick}
 N 520 180 520 700 {lab=vss}
 C {capa.sym} 420 450 0 0 {name=Ckick m=1 value=10f}
+C {capa.sym} 300 450 0 0 {name=Cl[19:1] m=1 value=2f}
+C {lab_pin.sym} 300 420 0 1 {name=l36 sig_type=std_logic lab=l[19:1]}
+C {lab_pin.sym} 300 480 0 1 {name=l37 sig_type=std_logic lab=vss}
+T {wire loads of the leaker nodes,} 220 530 0 0 0.2 0.2 {}
+T {which otherwise float in the solver} 220 555 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 420 0 1 {name=l23 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 420 480 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -560 0 0 {name=Mi1 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
