@@ -21,7 +21,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	--tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist schematics layout rules test-rules pictures pex sch sch-corners cal corners mc npn-term test-tcl logic flow gates datasheet test clean
+.PHONY: all netlist schematics layout rules test-rules pictures pex sch sch-corners cal corners mc npn-term test-tcl logic flow gates datasheet test clean crossing-sweep
 
 all: netlist
 
@@ -160,6 +160,12 @@ logic:
 # Route the FSM with OpenROAD-flow-scripts and time it at the slow and fast corners
 flow:
 	bash flow/run.sh
+
+# Start-up at every crossing of the corner ranges (32 runs), too long for CI
+# Its table is recorded in the note on the crossed corners.
+SWEEP_JOBS ?= 4
+crossing-sweep: netlist layout build/pex/pawgap_npn.spice
+	tclsh scripts/crossing_sweep.tcl -jobs $(SWEEP_JOBS)
 
 # Whole-circuit start-up at typical with the routed FSM in place of the RTL
 gates: netlist
