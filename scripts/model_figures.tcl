@@ -26,27 +26,35 @@ set temperatures {}
 for {set t -40} {$t <= 105} {incr t 5} {
     lappend temperatures $t
 }
-puts "corner,vref_err_pct,drift_ppm,line_mv,code"
+puts "corner,vref_err_pct,drift_ppm,line_mv,code,slope_code"
 foreach {corner temp vdd} $corners {
     set path [file join $folder $corner.params]
     if {[catch {model::read_parameters $path} parameters]} {
         puts stderr "model_figures: $parameters (make model CORNER=$corner)"
         exit 1
     }
+    if {[catch {
+        # Run the tester's procedure at 3.3 V with an ideal comparator, as the drift bench does
+        set trim [records::trim $parameters 0.0 3.3]
+        set slope [dict get $trim fused]
 
-    # Calibrate at the corner's temperature with an ideal comparator, as the start-up does
-    set code [records::search [records::clamp_offsets $parameters $temp] 0.0]
-    set error [expr {abs([model::vref $parameters $temp $vdd $code] - 1.0) * 100.0}]
+        # Drift at 3.3 V with both codes of the procedure
+        set sweep [lmap t $temperatures {model::vref $parameters $t 3.3 [dict get $trim code] $slope}]
+        set drift [measure::box_drift $temperatures $sweep]
 
-    # Drift at 3.3 V after a calibration at the corner's temperature, as the drift bench does
-    set sweep [lmap t $temperatures {model::vref $parameters $t 3.3 $code}]
-    set drift [measure::box_drift $temperatures $sweep]
+        # Calibrate at the corner's temperature with that slope code, as the start-up does
+        set code [records::search [records::clamp_offsets $parameters $temp $slope] 0.0]
+        set error [expr {abs([model::vref $parameters $temp $vdd $code $slope] - 1.0) * 100.0}]
 
-    # Line regulation over 2.4 V to 3.6 V at codes 0, 16 and 31
-    set line 0.0
-    foreach c {0 16 31} {
-        set change [expr {abs([model::vref $parameters $temp 3.6 $c] - [model::vref $parameters $temp 2.4 $c]) * 1e3}]
-        set line [expr {max($line, $change)}]
+        # Line regulation over 2.4 V to 3.6 V at codes 0, 16 and 31
+        set line 0.0
+        foreach c {0 16 31} {
+            set change [expr {abs([model::vref $parameters $temp 3.6 $c $slope] - [model::vref $parameters $temp 2.4 $c $slope]) * 1e3}]
+            set line [expr {max($line, $change)}]
+        }
+    } message]} {
+        puts stderr "model_figures: $corner: $message"
+        exit 1
     }
-    puts [format "%s,%.4f,%.3f,%.4f,%d" $corner $error $drift $line $code]
+    puts [format "%s,%.4f,%.3f,%.4f,%d,%d" $corner $error $drift $line $code $slope]
 }

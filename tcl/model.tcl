@@ -7,17 +7,19 @@ namespace eval model {
     variable charge 1.602176634e-19
     variable kelvin 273.15
 
-    # Parameters in the order of model/pawgap.va, with their schematic values
+    # Parameters in the order of model/pawgap.va, with the values of the fit at tt
     variable defaults {
         tref 27
-        eg 1.17 xti 3.0 vbe_r 0.65 i_r 3e-6 nf 1.0 tnf 0
+        eg 0.9787 xti 4.352 vbe_r 0.6027 i_r 3e-6 nf 1.0234 tnf 1.70e-4 leak 8.1e-14 leak_energy 0.66
         q1_units 256 q2_units 32 q1_area 1.0 q2_area 1.0
-        r0h 57e3 r0s 0.6e3 r1h 290e3 r1s 52e3 routh 100e3 routs 18e3
-        tc1h -1.5e-3 tc2h 5e-6 tc1s 3e-3 tc2s 0
-        k 3 k_mismatch 0 unit 0.0025 tcu 0 tcu2 0 trim_units 31
-        vos 0 vstep 0.04 pstep 0.3
-        gain 1 dvbe 0
-        line 0 vdd_r 3.3 vmin 1.8 vwidth 0.01
+        r0h 72.45e3 r0s 0.798e3 r1h 323.2e3 r1s 70.00e3 routh 114.6e3 routs 24.81e3 rth 9.78e3 rts 4.47e3
+        tc1h -2.3e-3 tc2h 2.1e-6 tc1s 3.1e-3 tc2s 0.3e-6
+        k 3 k_mismatch 0 unit 0.00304 tcu -1.333e-3 tcu2 3.99e-6 trim_units 31
+        us 0.005451 tcus -5.52e-4 tcus2 1.56e-6
+        slope_weight0 1 slope_weight1 2 slope_weight2 4 slope_weight3 8 slope_weight4 16 slope_weight5 32
+        vos 0.026e-3 kstep 1.004 pstep 0.0
+        gain 0.9964 dvbe 4.09e-3
+        line 0.22e-3 vdd_r 3.3 vmin 1.8 vwidth 0.01
     }
 }
 
@@ -45,22 +47,46 @@ proc model::resistor {parameters high sil celsius} {
     return [expr {[dict get $parameters $high] * $fh + [dict get $parameters $sil] * $fs}]
 }
 
-# Clamp offset va - vb for a trim code
-proc model::clamp {parameters celsius code} {
+# Clamp offset va - vb for a trim code and the current of M1
+# Each code moves one trim unit current through Rta, so the step is u I(M1) Rt.
+proc model::clamp {parameters celsius code current} {
     variable kelvin
+    set rt [resistor $parameters rth rts $celsius]
     dict with parameters {}
     set ratio [expr {($celsius + $kelvin) / ($tref + $kelvin)}]
     set half [expr {$trim_units / 2.0 + 0.5}]
     set share [expr {$unit * (1.0 + $tcu * ($celsius - $tref) + $tcu2 * ($celsius - $tref) ** 2)}]
-    return [expr {$vos + $vstep * $ratio ** $pstep * log((1.0 + $half * $share) / (1.0 + $code * $share))}]
+    return [expr {$vos + $kstep * $ratio ** $pstep * $share * $current * $rt * ($half - $code)}]
 }
 
-# Core currents and Vref, as a dict, at one temperature, supply and code
+# Slope units turned on by a slope code, with the weight of each bit
+proc model::slope_units {parameters slope} {
+    if {![string is integer -strict $slope] || $slope < 0 || $slope > 63} {
+        error "slope_units: slope code \"$slope\" is not a whole number from 0 to 63"
+    }
+    set units 0.0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        if {($slope >> $bit) & 1} {
+            set units [expr {$units + [dict get $parameters slope_weight$bit]}]
+        }
+    }
+    return $units
+}
+
+# Slope current into Q2 against I(M1), beta, at a temperature in C
+proc model::beta {parameters celsius slope} {
+    dict with parameters {}
+    set delta [expr {$celsius - $tref}]
+    return [expr {[slope_units $parameters $slope] * $us * (1.0 + $tcus * $delta + $tcus2 * $delta * $delta)}]
+}
+
+# Core currents and Vref, as a dict, at one temperature, supply, trim code and slope code
 # The output is the Norton current into Rout in parallel with the load.
-proc model::core {parameters celsius vdd code {load 10e6}} {
+proc model::core {parameters celsius vdd code {slope 32} {load 10e6}} {
     variable boltzmann
     variable charge
     variable kelvin
+    set beta [beta $parameters $celsius $slope]
     dict with parameters {}
     set temperature [expr {$celsius + $kelvin}]
     set reference [expr {$tref + $kelvin}]
@@ -68,32 +94,43 @@ proc model::core {parameters celsius vdd code {load 10e6}} {
     set r0 [resistor $parameters r0h r0s $celsius]
     set r1 [resistor $parameters r1h r1s $celsius]
     set rout [resistor $parameters routh routs $celsius]
+    set rt [resistor $parameters rth rts $celsius]
     set area [expr {double($q1_units) * $q1_area / ($q2_units * $q2_area)}]
-    set offset [clamp $parameters $celsius $code]
     set emission [expr {$nf + $tnf * ($celsius - $tref)}]
 
-    # Solve the branch current and dVBE together
+    # Q2 carries I2 and the slope current beta I(M1), with I(M1) = I2 / (1 + 31 u)
+    set share [expr {$unit * (1.0 + $tcu * ($celsius - $tref) + $tcu2 * ($celsius - $tref) ** 2)}]
+    set gain_q2 [expr {1.0 + $beta / (1.0 + $trim_units * $share)}]
+    set unit_leak [leakage $leak $leak_energy $celsius $tref]
+    set step [expr {$kstep * ($temperature / $reference) ** $pstep * $share * $rt * ($trim_units / 2.0 + 0.5 - $code)}]
+
+    # Solve the branch current, the clamp offset and dVBE together; the leakage bypasses both junctions
     set i2 $i_r
-    set delta [expr {$emission * $vt * log(3.0 * $area)}]
+    set delta [expr {$emission * $vt * log(3.0 * $area * $gain_q2)}]
     for {set pass 0} {$pass < 40} {incr pass} {
+        set offset [expr {$vos + $step * $i2 / (1.0 + $trim_units * $share)}]
+        set q2 [expr {$gain_q2 * $i2 - $q2_units * $unit_leak}]
         set vbe [expr {$eg + ($vbe_r - $eg) * $temperature / $reference
             - $xti * $vt * log($temperature / $reference)
-            + $emission * $vt * log($i2 / ($i_r * $q2_area)) + $dvbe}]
+            + $emission * $vt * log($q2 / ($i_r * $q2_area)) + $dvbe}]
         set i1 [expr {($delta + $offset) / $r0}]
         set i2 [expr {($vbe + $offset) / $r1 + $i1}]
-        set delta [expr {0.5 * $delta + 0.5 * $emission * $vt * log($area * $i2 / $i1)}]
+        set q2 [expr {$gain_q2 * $i2 - $q2_units * $unit_leak}]
+        set delta [expr {0.5 * $delta + 0.5 * $emission * $vt * log($area * $q2 / ($i1 - $q1_units * $unit_leak))}]
     }
 
     # Output current, supply term and headroom
     set supply [expr {(1.0 + $line * ($vdd - $vdd_r)) / (1.0 + exp(($vmin - $vdd) / $vwidth))}]
-    set share [expr {$unit * (1.0 + $tcu * ($celsius - $tref) + $tcu2 * ($celsius - $tref) ** 2)}]
-    set iout [expr {$gain * $k * (1.0 + $k_mismatch * $reference / $temperature) / (1.0 + $trim_units * $share) * $i2 * $supply}]
+    set i_m1 [expr {$i2 / (1.0 + $trim_units * $share)}]
+    set iout [expr {$gain * $k * (1.0 + $k_mismatch * $reference / $temperature) * $i_m1 * $supply}]
     set vref [expr {$iout * $rout * $load / ($rout + $load)}]
-    return [dict create vref $vref vbe $vbe dvbe $delta i1 $i1 i2 $i2 iout $iout r0 $r0 r1 $r1 rout $rout clamp $offset]
+    set idd [expr {(2.0 + $k + 2.0 * $trim_units * $share + $beta) * $i_m1 * $supply}]
+    return [dict create vref $vref vbe $vbe dvbe $delta i1 $i1 i2 $i2 iout $iout idd $idd beta $beta \
+        r0 $r0 r1 $r1 rout $rout clamp $offset]
 }
 
-proc model::vref {parameters celsius vdd code} {
-    return [dict get [core $parameters $celsius $vdd $code] vref]
+proc model::vref {parameters celsius vdd code {slope 32}} {
+    return [dict get [core $parameters $celsius $vdd $code $slope] vref]
 }
 
 # Input checks, shared with the waveform measurements
@@ -289,6 +326,99 @@ proc model::fit_vbe {celsius vbe tref} {
     }
     lassign [linear_fit $rows $vbe] eg vbe_r xti
     return [dict create eg $eg vbe_r $vbe_r xti $xti]
+}
+
+# Collector-substrate leakage of one npn unit, Arrhenius in temperature
+proc model::leakage {leak energy celsius tref} {
+    variable boltzmann
+    variable charge
+    variable kelvin
+    set activation [expr {$energy * $charge / $boltzmann}]
+    return [expr {$leak * exp($activation * (1.0 / ($tref + $kelvin) - 1.0 / ($celsius + $kelvin)))}]
+}
+
+# Emission coefficient, its slope, and the unit leakage from dVBE sweeps
+# Each curve is {Q2 current, Q1 current, dVBE at every temperature}. The leakage
+# flows past the junctions, so it shows only as an excess of dVBE that grows at
+# the hot end and falls with the Q1 current; two Q1 currents tell it from NF.
+proc model::fit_emission {celsius curves tref q1_units q2_units} {
+    variable boltzmann
+    variable charge
+    variable kelvin
+    set count [numbers fit_emission temperature $celsius 4]
+    if {[llength $curves] < 2} {
+        error "fit_emission: [llength $curves] curves, two Q1 currents are needed"
+    }
+    set currents {}
+    foreach curve $curves {
+        if {[llength $curve] != 3} {
+            error "fit_emission: a curve is not a Q2 current, a Q1 current and a dVBE list"
+        }
+        lassign $curve q2 q1 values
+        foreach name {q2 q1} {
+            measure::number fit_emission "$name current" [set $name]
+            if {[set $name] <= 0} {
+                error "fit_emission: $name current [set $name] is not positive"
+            }
+        }
+        numbers fit_emission dvbe $values 4
+        if {[llength $values] != $count} {
+            error "fit_emission: temperature has $count points but dvbe has [llength $values]"
+        }
+        lappend currents $q1
+    }
+    if {[llength [lsort -unique -real $currents]] < 2} {
+        error "fit_emission: every curve has the same Q1 current"
+    }
+
+    # Start from NF alone, fitted on the first curve
+    set area [expr {double($q1_units) / $q2_units}]
+    lassign [lindex $curves 0] q2 q1 values
+    set rows {}
+    set ratios {}
+    foreach t $celsius value $values {
+        set vt [expr {$boltzmann * ($t + $kelvin) / $charge}]
+        lappend rows [list 1.0 [expr {$t - $tref}]]
+        lappend ratios [expr {$value / ($vt * log($area * $q2 / $q1))}]
+    }
+    lassign [linear_fit $rows $ratios] nf tnf
+
+    # Fit the leakage at the hottest point, where it is largest, then refer it to tref
+    set hottest [tcl::mathfunc::max {*}$celsius]
+    set start [dict create nf $nf tnf $tnf hot 1e-14 energy 1.2]
+    set residuals [list model::emission_residuals $celsius $curves $tref $hottest $q1_units $q2_units]
+    set fitted [fit $residuals $start {nf tnf hot energy} 60]
+
+    # Without a leakage to see, refit the emission alone on every curve
+    if {[dict get $fitted hot] <= 0} {
+        set fitted [fit $residuals [dict replace $start hot 0.0] {nf tnf}]
+    }
+    dict with fitted {}
+    return [dict create nf $nf tnf $tnf leak [leakage $hot $energy $tref $hottest] leak_energy $energy]
+}
+
+proc model::emission_residuals {celsius curves tref hottest q1_units q2_units parameters} {
+    variable boltzmann
+    variable charge
+    variable kelvin
+    dict with parameters {}
+    set area [expr {double($q1_units) / $q2_units}]
+    set residuals {}
+    foreach curve $curves {
+        lassign $curve q2 q1 values
+        foreach t $celsius value $values {
+            set vt [expr {$boltzmann * ($t + $kelvin) / $charge}]
+            set unit [leakage $hot $energy $t $hottest]
+            set junction1 [expr {$q1 - $q1_units * $unit}]
+            set junction2 [expr {$q2 - $q2_units * $unit}]
+            if {$junction1 <= 0 || $junction2 <= 0} {
+                error "emission_residuals: leakage exceeds the array current"
+            }
+            set model [expr {($nf + $tnf * ($t - $tref)) * $vt * log($area * $junction2 / $junction1)}]
+            lappend residuals [expr {($model - $value) * 1e3}]
+        }
+    }
+    return $residuals
 }
 
 # Value at tref and its first- and second-order temperature coefficients

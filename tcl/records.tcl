@@ -1,6 +1,7 @@
 # Model records over mismatch samples
 
 source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] procedure.tcl]
 
 namespace eval records {
     variable kinds {relative absolute}
@@ -138,14 +139,72 @@ proc records::search {offsets threshold} {
     return $code
 }
 
-# Clamp offsets of the model at every code and one temperature
-proc records::clamp_offsets {parameters celsius} {
+# Clamp offsets of the model at every trim code, one temperature and one slope code
+# The trim step follows I(M1), so each offset comes from a solve of the core.
+proc records::clamp_offsets {parameters celsius {slope 32}} {
     set count [expr {int([dict get $parameters trim_units]) + 1}]
+    set vdd [dict get $parameters vdd_r]
     set offsets {}
     for {set code 0} {$code < $count} {incr code} {
-        lappend offsets [model::clamp $parameters $celsius $code]
+        lappend offsets [dict get [model::core $parameters $celsius $vdd $code $slope] clamp]
     }
     return $offsets
+}
+
+# Tester's procedure on one sample, as a dict of codes and reads
+# Calibrate at the low read temperature with slope code 32, read vref there and at
+# the high read temperature with the same codes, choose the slope code from both
+# reads (fused) and from the low read alone (level), and search again with each.
+proc records::trim {parameters threshold vdd} {
+    measure::number trim threshold $threshold
+    measure::number trim supply $vdd
+    set low_temperature $procedure::read_low
+    set high_temperature $procedure::read_high
+    set calibrated [search [clamp_offsets $parameters $low_temperature 32] $threshold]
+    set low [model::vref $parameters $low_temperature $vdd $calibrated 32]
+    set high [model::vref $parameters $high_temperature $vdd $calibrated 32]
+    set fused [procedure::slope_code $low $high]
+    set level [procedure::level_code $low]
+    set offsets [clamp_offsets $parameters $low_temperature $fused]
+    set code [search $offsets $threshold]
+    set single [search [clamp_offsets $parameters $low_temperature $level] $threshold]
+    return [dict create calibrated $calibrated low $low high $high fused $fused code $code \
+        level $level single $single residual [lindex $offsets $code]]
+}
+
+# Secant slope over the drift range at one trim code and one slope code, ppm/C
+proc records::secant {parameters vdd code slope {cold -40.0} {hot 105.0}} {
+    set first [model::vref $parameters $cold $vdd $code $slope]
+    set second [model::vref $parameters $hot $vdd $code $slope]
+    return [measure::secant_slope $cold $first $hot $second]
+}
+
+# Change of the secant slope for each step of the slope code, from 0 to 1 up to 62 to 63
+proc records::dac_steps {parameters vdd code} {
+    set previous [secant $parameters $vdd $code 0]
+    set steps {}
+    for {set slope 1} {$slope < 64} {incr slope} {
+        set next [secant $parameters $vdd $code $slope]
+        lappend steps [expr {$next - $previous}]
+        set previous $next
+    }
+    return $steps
+}
+
+# Smallest value of a list and its index
+proc records::smallest {values} {
+    measure::series smallest values $values 1
+    set least [lindex $values 0]
+    set where 0
+    set index 0
+    foreach value $values {
+        if {$value < $least} {
+            set least $value
+            set where $index
+        }
+        incr index
+    }
+    return [list $least $where]
 }
 
 # Mean, sample sigma, worst by magnitude, abs(mean) + 2.5 sigma, and the

@@ -223,3 +223,77 @@ case "corner supplies read from a limits file" {
     set path [write_file novdd.toml "\[\[corner\]\]\nname = \"tt\"\ntemp = 27\n"]
     check_error "corner_supplies: *corner tt has no supply" [list records::corner_supplies $path]
 }
+
+case "clamp offsets follow I(M1) as the slope code moves it" {
+    # The trim step is u I(M1) Rt, so at one code the offset less vos scales
+    # with I(M1), as Vref does at the same temperature.
+    set parameters [model::parameters]
+    set vos [dict get $parameters vos]
+    set low [lindex [records::clamp_offsets $parameters 27 0] 0]
+    set high [lindex [records::clamp_offsets $parameters 27 63] 0]
+    set ratio [expr {[model::vref $parameters 27 3.3 0 63] / [model::vref $parameters 27 3.3 0 0]}]
+    check_near [expr {($high - $vos) / ($low - $vos)}] $ratio 1e-9 "offset against Vref"
+    check [expr {$ratio > 1.02}] "slope code 63 raises I(M1) ($ratio)"
+    check_near [lindex [records::clamp_offsets $parameters 27 63] 16] $vos 1e-15 "code 16"
+}
+
+case "procedure replays the tester's arithmetic" {
+    set parameters [model::parameters]
+    set trim [records::trim $parameters 0.0 3.3]
+    set offsets [records::clamp_offsets $parameters 27 32]
+    check_equal [dict get $trim calibrated] [records::search $offsets 0.0] "calibration code"
+    set low [model::vref $parameters 27 3.3 [dict get $trim calibrated] 32]
+    set high [model::vref $parameters 105 3.3 [dict get $trim calibrated] 32]
+    check_near [dict get $trim low] $low 1e-12 "read at 27 C"
+    check_near [dict get $trim high] $high 1e-12 "read at 105 C"
+    check_equal [dict get $trim fused] [procedure::slope_code $low $high] "slope code from both reads"
+    check_equal [dict get $trim level] [procedure::level_code $low] "slope code from the 27 C read"
+    check_equal [dict get $trim code] [records::search [records::clamp_offsets $parameters 27 [dict get $trim fused]] 0.0] "trim code again"
+}
+
+case "procedure moves the slope code against a tilt of either sign" {
+    # A larger Q1 array raises the PTAT term, so the secant slope rises and the
+    # procedure takes a lower slope code; a smaller one takes a higher code.
+    set nominal [dict get [records::trim [model::parameters] 0.0 3.3] fused]
+    set steeper [dict get [records::trim [model::parameters {q1_area 1.03}] 0.0 3.3] fused]
+    set flatter [dict get [records::trim [model::parameters {q1_area 0.97}] 0.0 3.3] fused]
+    check [expr {$steeper < $nominal && $nominal < $flatter}] "codes $steeper, $nominal, $flatter"
+    set trim [records::trim [model::parameters {q1_area 1.03}] 0.0 3.3]
+    set before [records::secant [model::parameters {q1_area 1.03}] 3.3 [dict get $trim calibrated] 32 27 105]
+    set after [records::secant [model::parameters {q1_area 1.03}] 3.3 [dict get $trim code] [dict get $trim fused] 27 105]
+    check [expr {abs($after - 2.0) < 3.0 && abs($before - 2.0) > 10.0}] "secant from $before to $after ppm/C against 2"
+}
+
+case "slope DAC steps are positive and find a short top bit at the carry" {
+    set steps [records::dac_steps [model::parameters] 3.3 16]
+    check_equal [llength $steps] 63 "steps"
+    lassign [records::smallest $steps] least where
+    check [expr {$least > 2.0 && $least < 4.0}] "smallest nominal step $least ppm/C"
+    set short [records::dac_steps [model::parameters {slope_weight5 30.5}] 3.3 16]
+    lassign [records::smallest $short] least where
+    check_equal $where 31 "carry from 31 to 32"
+    check [expr {$least < 0}] "step at the carry $least ppm/C"
+    # A bit 0 of a fifth of a unit makes every step that turns it on a fifth as
+    # large; the secant per unit falls with the code, so the last such step is least.
+    set weak [records::dac_steps [model::parameters {slope_weight0 0.2}] 3.3 16]
+    check_near [expr {[lindex $weak 0] / [lindex $steps 0]}] 0.2 0.002 "step from 0 to 1"
+    lassign [records::smallest $weak] least where
+    check_equal $where 62 "step from 62 to 63"
+}
+
+case "smallest picks the least value in either order" {
+    check_equal [records::smallest {3.0 -1.0 2.0}] {-1.0 1} "middle"
+    check_equal [records::smallest {-1.0 2.0 3.0}] {-1.0 0} "first"
+    check_equal [records::smallest {3.0 2.0 -1.0}] {-1.0 2} "last"
+    check_equal [records::smallest {0.5 0.25}] {0.25 1} "two"
+    check_equal [records::smallest {0.25 0.5}] {0.25 0} "two reversed"
+}
+
+case "procedure and steps reject garbled inputs" {
+    check_error "smallest: values is empty" {records::smallest {}}
+    check_error "smallest: values point 1 is \"x\"*" {records::smallest {1 x}}
+    check_error "trim: threshold is \"nan\"*" {records::trim [model::parameters] nan 3.3}
+    check_error "trim: supply is \"x\"*" {records::trim [model::parameters] 0.0 x}
+    check_error "slope_units: slope code \"64\"*" {records::secant [model::parameters] 3.3 16 64}
+    check_error "*slope_weight5*" {records::dac_steps [dict remove [model::parameters] slope_weight5] 3.3 16}
+}
