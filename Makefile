@@ -138,6 +138,7 @@ model-records:
 	for corner in tt ss_cold ff_hot; do $(MAKE) model CORNER=$$corner || exit 1; done
 	$(MAKE) build/model/pawgap.osdi
 	tclsh scripts/model_records.tcl -samples $(RECORD_SAMPLES)
+	tclsh scripts/records_plot.tcl
 
 # Datasheet from the sign-off tables of make test, or from runs of its own on a fresh tree
 DATASHEET_BENCHES := drift line psrr startup trim coreup comp noise compnoise

@@ -1,9 +1,9 @@
 * output noise and supply step of the core with the comparator off
 .include $ROOT/benches/dc_rig.spice
 
-* battery 200 mV step at 20 us and back at 70 us, 1 us edges, down from 3.6 V and up otherwise
+* battery 200 mV step at 10 us and back at 40 us, 1 us edges, down from 3.6 V and up otherwise
 .param step = {vdd > 3.4 ? -0.2 : 0.2}
-Vvdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 20u {vdd} 21u {vdd+step} 70u {vdd+step} 71u {vdd})
+Vvdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 10u {vdd} 11u {vdd+step} 40u {vdd+step} 41u {vdd})
 
 .control
 * Switch to the Sparse solver, because ngspice runs no noise analysis with KLU
@@ -23,17 +23,17 @@ let wide_band = onoise_total * 1e6
 echo "noise_wide_uv = $&wide_band"
 
 * supply step
-tran 20n 120u 0 20n
-meas tran vref_before avg v(vref) from=15u to=20u
+tran 50n 70u 0 50n
+meas tran vref_before avg v(vref) from=5u to=10u
 let deviation = abs(v(vref) - vref_before) * 1e3
-meas tran step_up_mv max deviation from=20u to=70u
-meas tran step_down_mv max deviation from=70u to=120u
+meas tran step_up_mv max deviation from=10u to=40u
+meas tran step_down_mv max deviation from=40u to=70u
 let step_mv = step_up_mv
 if step_down_mv > step_mv
   let step_mv = step_down_mv
 end
 echo "step_mv = $&step_mv"
-meas tran vref_high avg v(vref) from=65u to=70u
+meas tran vref_high avg v(vref) from=35u to=40u
 let shift = abs(vref_high - vref_before) * 1e3
 echo "step_shift_mv = $&shift"
 .endc

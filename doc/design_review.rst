@@ -243,7 +243,7 @@ Findings from the review of the first landing and of the revised plan:
      - The raw ready aborts and restarts the search before done, the filtered hold serves only
        after done.
      - FSM bench: a one-cycle low of ready in every state before done restarts, and after done a
-       low of 31 cycles keeps the code while 33 restart. ``brownout`` start-up with 1.0 V for 10
+       low of 31 cycles keeps the code while 33 restart. ``events`` start-up with 1.0 V for 10
        us in the trial of bit 4, rows brownout_clamp and brownout_function.
      - done
    * - 24
@@ -251,8 +251,9 @@ Findings from the review of the first landing and of the revised plan:
      - high
      - The slope of every sample is fitted and reported as a sigma. The res corner tilt (-35 and
        +32 ppm/C at ss_cold and ff_hot) and the mismatch slope (13 to 21 ppm/C) need a slope trim.
-     - Row slope_mismatch (reported) and the three-draw note.
-     - analysed, listed
+     - Row slope_mismatch (reported) and the three-draw note. The slope trim of findings 28 and 29
+       now removes the tilt; rows drift_mismatch and drift_fused judge the drift after both trims.
+     - done by the slope trim
    * - 25
      - The loop rows could not fail as the positive-feedback gain nears +1.
      - medium
@@ -274,4 +275,67 @@ Findings from the review of the first landing and of the revised plan:
        0.20 and 0.30 um with width and run met and missed, missing and garbled GDS).
      - ``make test-tcl`` and ``make test-rules``, counts printed in CI.
      - done
+
+Findings from the review of the plan for the slope trim, the supply filter, standby and the 1.2 V
+output:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 28
+     - Powering the part up again at 105 C for the second read makes the FSM search twice. One
+       clamp LSB over the 78 C between the reads is about 7 ppm/C of false slope, which would go
+       into the fuses.
+     - high
+     - The part stays powered from 27 C to 105 C with its clamp code, and the procedure reads Vref
+       at both temperatures with the same code. The FSM keeps the code as long as hold stays
+       high at 105 C.
+     - The trim bench replays the procedure at DC on 20 samples at every corner with one clamp
+       code for both reads. Row readback_hold: hold is high at 105 C during the second read, at
+       the corner's supply, on every sample.
+     - done
+   * - 29
+     - A slope trim that switches groups of Q1 units is not monotonic at its mid-scale carry on
+       about one sample in ten, because the kit draws a 10 % area error for every npn13G2.
+     - high
+     - The trim is a 6-bit DAC of cascoded PMOS units mirrored from M1 that adds beta I to Q2, so
+       VBE2 and dVBE both gain VT ln(1 + beta). A bit that is off leaves its units without
+       current instead of steering it into a dump node, because a dump would draw the full-scale
+       current at every code, which the battery current at ff_hot cannot pay.
+     - Rows slope_step_low, slope_step_mid and slope_step_high (1 to 4 ppm/C) at every corner; the
+       smallest step and monotonicity over 3,000 model samples; the block row step_error; the
+       planted slip slope_bit_polarity.
+     - done
+   * - 30
+     - A second output from its own mirror copy breaks the supply-current row and tilts the 1.2 V
+       output against vref.
+     - high
+     - The 1.2 V output is to be the top of an extended Rout string with vref at a tap.
+     - Supply-current row and the headroom bench, once the output is built.
+     - not built; the 1.2 V output is a later version
+   * - 31
+     - The mirror's ratio error scales as 1/T in weak inversion, so the slope trim doubles its
+       share of Vref, from about 0.15 % to 0.3 % one sigma.
+     - medium
+     - Measured on 1,000 model samples a corner: the mirror's share after both trims is 0.23 % to
+       0.24 % one sigma and carries three quarters of the Vref spread. Growing the mirror units
+       to reach 0.15 % would add about 25 pF of gate to pg, and the larger slope units showed that
+       such a load slows the core's settling after start-up enough to move the clamp search.
+     - Model records after both trims; row vref_fused (1 %) on 20 samples at every corner.
+     - open, listed
+   * - 32
+     - A standby during the first search would leave code 16 as final if the wake-up path skipped
+       the search.
+     - medium
+     - A calibrated flag, set at done and cleared by rst_n, an aborted search and a brown-out
+       restart, is to gate the wake-up path.
+     - FSM bench with pd in every state, once standby is built.
+     - not built; standby is a later version
 

@@ -163,7 +163,7 @@ set ylabel 'Samples'
 set style fill transparent solid 0.5
 set boxwidth 0.1
 bin(x) = 0.1 * floor(x / 0.1) + 0.05
-plot 'histogram_before.dat' using (bin(\$1)):(1) smooth frequency with boxes title 'code 16', 'histogram_after.dat' using (bin(\$1)):(1) smooth frequency with boxes title 'after the search'
+plot 'histogram_before.dat' using (bin(\$1)):(1) smooth frequency with boxes title 'codes 16 and 32', 'histogram_after.dat' using (bin(\$1)):(1) smooth frequency with boxes title 'after both trims'
 "
 close $plot
 if {[catch {exec gnuplot [file join $work plots.gp] 2>@1} message]} {
@@ -208,6 +208,10 @@ set table {
     {vref_trimmed "Vref error after the search, 20 samples at 27 C" % "at most 2"}
     {vref_untrimmed "Vref error at code 16, 20 samples at 27 C" % ""}
     {drift "Temperature drift, -40 C to 105 C, box method" ppm/C "at most 40"}
+    {drift_fused "Drift after both trims, 20 samples" ppm/C "at most 12"}
+    {vref_fused "Vref error after both trims, 20 samples at 27 C" % "at most 1"}
+    {slope_step_low "Slope step at code 0" ppm/C "1 to 4"}
+    {slope_step_high "Slope step at code 63" ppm/C "1 to 4"}
     {line_regulation "Line regulation, 2.4 V to 3.6 V" mV "at most 10"}
     {psrr_1k "PSRR at 1 kHz" dB "at least 40"}
     {psrr_100k "PSRR at 100 kHz" dB "at least 30 (goal)"}
@@ -217,7 +221,7 @@ set table {
     {settling "Settling to 0.5 %" us "at most 150"}
     {clamp_after_cal "abs(va - vb) after calibration" mV "at most 0.35"}
     {core_startup "Core alone after a 1 ms ramp" V "0.95 to 1.05"}
-    {startup_peak "Highest Vref during start-up" V ""}
+    {startup_peak "Highest Vref during start-up" V "at most 1.1"}
     {comp_current_on "Comparator current, on" uA "at most 10"}
     {noise_1k "Output noise density at 1 kHz" nV/rtHz ""}
     {noise_lf "Output noise, 0.1 Hz to 10 Hz" "uV rms" ""}

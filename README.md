@@ -1,24 +1,25 @@
 # pawgap
 
-pawgap is a self-calibrating, curvature-compensated current-mode bandgap reference for IHP SG13G2. It delivers 1.000 V to the reference buffer of the sensor ADC in a wearable body-temperature patch (10 Mohm in parallel with 2 pF) and runs straight from a 2.4 V to 3.6 V battery over -40 C to 105 C. Two diode-connected npn13G2 arrays (32 and 256 units) are clamped to the same voltage by a self-biased wide-swing cascode mirror with no op-amp. The PTAT current dVBE/R0 and the CTAT current VBE/R1 add in one branch, and three times that current flows into Rout. R1 and Rout hold 15 % of their resistance in rsil against rhigh, which bends Vref against the curvature of VBE. At power-up a successive-approximation FSM trims a 5-bit PMOS current until the two clamped nodes are equal, then powers its comparator down. The clamp sources reach the two nodes through matched resistors Rt, and the trim current enters below the clamp pair, so a step is Iu Rt and stays flat over temperature like the threshold offset that it cancels. The npn array, the mirror, the resistors and the trim DAC are drawn in Magic, and every row is judged on their extraction.
+pawgap is a self-calibrating, curvature-compensated current-mode bandgap reference for IHP SG13G2. It delivers 1.000 V to the reference buffer of the sensor ADC in a wearable body-temperature patch (10 Mohm in parallel with 2 pF) and runs straight from a 2.4 V to 3.6 V battery over -40 C to 105 C. Two diode-connected npn13G2 arrays (32 and 256 units) are clamped to the same voltage by a self-biased wide-swing cascode mirror with no op-amp. The PTAT current dVBE/R0 and the CTAT current VBE/R1 add in one branch, and three times that current flows into Rout. R1 and Rout hold 18 % of their resistance in rsil against rhigh, which bends Vref against the curvature of VBE. At power-up a successive-approximation FSM trims a 5-bit PMOS current until the two clamped nodes are equal, then powers its comparator down. The clamp sources reach the two nodes through matched resistors Rt, and the trim current enters below the clamp pair, so a step is Iu Rt and stays flat over temperature like the threshold offset that it cancels. A second trim, a 6-bit slope DAC that adds a share of the branch current to Q2, scales the PTAT part of Vref. Its code comes from fuses in the host, which a tester programs from two readings of Vref at 27 C and 105 C, and removes the drift that the resistor and HBT corners and mismatch leave. The npn array, the mirror, the resistors, the trim DAC and the slope DAC are drawn in Magic, and every row is judged on their extraction.
 
 The technique follows "Bandgap voltage reference for IRFPA readout integrated circuit" (Zhao Gongyuan, Zhao Yiqiang, Infrared and Laser Engineering, vol. 44, no. 9, 2015), sections 2.2 and 2.3.
 
 ## Block diagram
 
 ```
- vdd ─┬──────────────┬───────────────────────┬───────────────────┐
-      │        pawgap_mirror: M1 M2 M3 (3 units), PMOS cascodes   │
- pawgap_start ─▶ pg  │                       │              pawgap_trim
-      │        NMOS cascodes, clamp pair M5 M6│              31 units, steered
-      │           Rta│ va                 Rtb│ vb            through Rta or into va
+ vdd ─┬──────────────┬───────────────────────┬───────────────────┬──────────────┐
+      │        pawgap_mirror: M1 M2 M3 (3 units), PMOS cascodes   │              │
+      │              │ pg                    │              pawgap_trim    pawgap_slope
+ pawgap_start ─▶ ng (clamp-pair gate)        │              31 units,      63 units,
+      │        NMOS cascodes, clamp pair M5 M6│              steered        gated into vb
+      │           Rta│ va                 Rtb│ vb ◀──────────────────────────────┘
       │  pawgap_res: R1 ──┤ R0               │                   │
       │              │    pawgap_npn: Q1 (256)  Q2 (32)          ▼ 3 I
       │              vss                                  vref ── Rout ── vss
       │
       │  va, vb ─▶ pawgap_preamp (auto-zero on cap_cmim) ─▶ pawgap_latch (dvdd) ─▶ comp
       │  pawgap_ready (core running, vdd above a VBE + VGS + VSG stack) ──▶ ready, hold
- dvdd ─┴── pawgap_lvshift ◀── trim[4:0], az, en ◀── pawgap_cal (FSM) ◀── clk, rst_n, comp, ready, hold
+ dvdd ─┴── pawgap_lvshift ◀── trim[4:0], slope code, az, en ◀── pawgap_cal (FSM) ◀── clk, rst_n, comp, ready, hold, slope[5:0]
 ```
 
 ## Results
@@ -110,21 +111,23 @@ In the same CI run, `signoff run signoff/pawgap_crossings.toml` gave crossing_fu
 
 ## Drawn core
 
-The npn array, the cascode mirror, the resistor arrays and the trim DAC are drawn by one Magic Tcl script each in `layout/`, and `make layout` writes their GDS under `build/gds/`. Each has a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and one row on the block alone. The start-up injector, the ready detector, the level shifters and the comparator are not drawn and are simulated from their schematics.
+The npn array, the cascode mirror, the resistor arrays, the trim DAC and the slope DAC are drawn by one Magic Tcl script each in `layout/`, and `make layout` writes their GDS under `build/gds/`. Each has a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and one row on the block alone. The start-up injector, the ready detector, the level shifters and the comparator are not drawn and are simulated from their schematics.
 
 | Block | Matching | Area | Block row (tt, ss_cold, ff_hot) |
 |---|---|---|---|
 | pawgap_npn | 32 Q2 units among 256 Q1 units in 3 by 3 tiles with Q2 at each centre, one centroid, a ring of 76 dummies | 184 um by 110 um | Q1/Q2 area seen by dVBE, 8.000 within 0.02 % |
-| pawgap_mirror | M3, M1, M2 fingers in the pattern D M3 M1 M3 M2 M3 M3 M2 M3 M1 M3 D with their cascodes, M5 and M6 as A B B A A B B A with dummies | 220 um by 142 um | I(vref)/(3 I(va)) within 0.007 % |
+| pawgap_mirror | M3, M1, M2 fingers in the pattern D M3 M1 M3 M2 M3 M3 M2 M3 M1 M3 D with their cascodes, M5 and M6 as A B B A A B B A with dummies; the gate ng of the clamp pair is a port for the start-up injector | 220 um by 142 um | I(vref)/(3 I(va)) within 0.007 % |
 | pawgap_res | rhigh segments of 50 um and rsil segments of 100 um, the five resistors interleaved about one centroid with Rta and Rtb mirrored about it, dummies at both ends | 234 um by 191 um | Rout/R1, Rout/R0, Rt/Rout and Rta/Rtb within 0.31 % of the schematic |
 | pawgap_trim | one column of 71 unit rows, each unit with its cascode beside it, every bit and both fixed groups with their centroid on the middle row, dummy rows at both ends and beside the two inner tie rows | 86 um by 121 um | worst step within 0.18 %, 0.12 % and 0.31 % of an LSB |
+| pawgap_slope | one column of 77 rows of 1 um by 39.5 um units with their cascodes, the single unit of bit 0 on the middle row and every other bit mirrored about it, 14 dummy rows at both ends and beside three pairs of tie rows, the six switches in a row below | 83 um by 173 um | worst step within 0.09 %, 0.06 % and 0.53 % of an LSB |
 
 ![npn array](doc/img/pawgap_npn_layout.png)
 ![mirror](doc/img/pawgap_mirror_layout.png)
 ![resistors](doc/img/pawgap_res_layout.png)
 ![trim DAC](doc/img/pawgap_trim_layout.png)
+![slope DAC](doc/img/pawgap_slope_layout.png)
 
-The pictures are generated by `make pictures` (`layout/render.py`). `make pex` extracts the npn array and simulates the whole reference on the drawn blocks (signoff extracts the mirror, the resistors and the trim DAC itself). The extracted npn13G2 lines get `selft=0`, as in the schematic, because the model's self-heating stalls the solver at zero current and when cold. `make rules` measures the latch-up rule LU.b and the wide-metal spacings on the drawn GDS with `layout/rules.py`.
+The pictures are generated by `make pictures` (`layout/render.py`). `make pex` extracts the npn array and simulates the whole reference on the drawn blocks (signoff extracts the mirror, the resistors and the two DACs itself). The extracted npn13G2 lines get `selft=0`, as in the schematic, because the model's self-heating stalls the solver at zero current and when cold. `make rules` measures the latch-up rule LU.b and the wide-metal spacings on the drawn GDS with `layout/rules.py`.
 
 ## Getting started
 
@@ -135,7 +138,7 @@ make sch     # the whole reference on its schematics at typical, with the FSM in
 make test    # netlists, layout, extraction, the Tcl and rule tests, signoff run on every configuration in signoff/, then the datasheet
 ```
 
-Other targets: `make netlist` (xschem netlists of the leaf cells and the d_cosim build of the FSM), `make layout`, `make pex`, `make rules`, `make pictures`, `make cal CORNER=ss TEMP=-40` (calibration with the logic in the loop at one corner and temperature), `make corners` (every plain bench at the three corners), `make mc SEED=7` (the trim search and drift on 20 mismatch samples drawn from seed 7 at every corner, written to `build/mc/all_7/`), `make npn-term` (the same with only the npn mismatch drawn), `make test-tcl`, `make test-rules`, `make logic`, `make flow` (the FSM through OpenROAD-flow-scripts), `make model CORNER=tt` (the model fitted at one corner, written to `build/model/`), `make model-records` (trimmed Vref and drift over 1,000 model samples a corner, written to `build/records/`), `make gates` (the whole-circuit start-up at typical with the routed FSM), `make sch-corners` (the main benches on the schematics at the three corners, written to `build/sch/`) and `make datasheet` (doc/datasheet.md and its plots from the sign-off tables of `make test`, or from runs of its own on a fresh tree).
+Other targets: `make netlist` (xschem netlists of the leaf cells and the d_cosim build of the FSM), `make layout`, `make pex`, `make rules`, `make pictures`, `make cal CORNER=ss TEMP=-40` (calibration with the logic in the loop at one corner and temperature), `make corners` (every plain bench at the three corners), `make mc SEED=7` (the trim search and drift on 20 mismatch samples drawn from seed 7 at every corner, written to `build/mc/all_7/`), `make npn-term` (the same with only the npn mismatch drawn), `make test-tcl`, `make test-rules`, `make logic`, `make flow` (the FSM through OpenROAD-flow-scripts), `make model CORNER=tt` (the model fitted at one corner, written to `build/model/`), `make model-records` (trimmed Vref and drift over 1,000 model samples a corner, written to `build/records/`, and the histogram of the drift before and after the slope trim in `doc/img/`), `make crossing-sweep` (the start-up at each of the 32 crossings of MOS, temperature, supply and the resistor against the HBT corner, written to `build/crossing-sweep/`), `make gates` (the whole-circuit start-up at typical with the routed FSM), `make sch-corners` (the main benches on the schematics at the three corners, written to `build/sch/`) and `make datasheet` (doc/datasheet.md and its plots from the sign-off tables of `make test`, or from runs of its own on a fresh tree).
 
 The crossed corners are in `signoff/pawgap_crossings.toml`. Run one bench there with `signoff sim signoff/pawgap_crossings.toml BENCH`.
 
@@ -168,8 +171,9 @@ The crossed corners are in `signoff/pawgap_crossings.toml`. Run one bench there 
 | rst_n | input | dvdd | active-low reset from the host |
 | done | output | dvdd | high once the trim code is final and the comparator is off |
 | trim[4:0] | output | dvdd | final trim code, for readback |
+| slope[5:0] | input | dvdd | slope code from the host's fuses, static; captured at the release of rst_n |
 
-The subcircuit is `pawgap vref done trim4 trim3 trim2 trim1 trim0 clk rst_n vdd dvdd vss` in `spice/pawgap.spice`.
+The subcircuit is `pawgap vref done trim4 trim3 trim2 trim1 trim0 clk rst_n slope5 slope4 slope3 slope2 slope1 slope0 vdd dvdd vss` in `spice/pawgap.spice`.
 
 ## Calibration
 
@@ -180,25 +184,39 @@ pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VB
 | Event | Response | Bench |
 |---|---|---|
 | ready low for one cycle before done | search restarts from code 16 | FSM bench |
-| 200 mV droop or dip to 2.0 V for 20 us after done | code and done kept | droop |
+| 200 mV droop or dip to 2.0 V for 20 us after done | code and done kept | events |
 | hold low for 31 cycles after done | code and done kept | FSM bench |
-| hold low for 33 cycles, or a 60 us dip to 0.5 V, after done | done falls, the search runs again | FSM bench, vdip |
-| 10 us drop to 1.0 V in the trial of bit 4 | search restarts and ends on its code | brownout |
+| hold low for 33 cycles, or a 60 us dip to 0.5 V, after done | done falls, the search runs again | FSM bench, events |
+| 10 us drop to 1.0 V in the trial of bit 4 | search restarts and ends on its code | events |
 | logic supply 100 us after the battery | level shifters power up as for a low input, calibration after rst_n | dvddlate |
+
+## Slope trim and the test procedure
+
+The host drives slope[5:0] from its fuses. The FSM clears its copy while rst_n is low and loads the fuse lines on the two clock edges that release its reset synchroniser, so the code is fixed 14 cycles before auto-zero and no later change of the lines has any effect until the next reset. A ready or hold restart keeps the code. Each slope bit gates 2^k units of about 1/184 of M1 (13.6 nA at 27 C) into vb, so Q2 carries (1 + beta) times the branch current while M6 does not, and VBE2 and dVBE both gain VT ln(1 + beta). One code step moves the secant slope by 3.4 ppm/C at code 0, 2.9 ppm/C at the mid-scale carry and 2.5 ppm/C at code 63 (slope_step bench, tt); the steps shrink as 1/(1 + beta), so the range about code 32 is about -100 and +82 ppm/C. Code 32 gives the least drift on a nominal part at tt.
+
+A tester programs the fuses as follows:
+
+1. Power the part at 27 C with the fuse lines at 32, release rst_n with clk running and wait for done.
+2. Read Vref (V27).
+3. Heat the part to 105 C without removing either supply, so the FSM keeps its clamp code, check that trim[4:0] reads the same, and read Vref again (V105).
+4. Compute the secant slope s = (V105 - V27) / (78 C x V27) in ppm/C, and the code c = ((1 + 32 u) exp((2.3 - s) / 617) - 1) / u with u = 0.00605, rounded and held within 0 to 63.
+5. Blow c into the fuses. At the next power-up the FSM searches the clamp code again with it.
+
+The single-temperature variant reads only V27 and takes c = ((1 + 32 v) exp((1 - V27) / 0.1541) - 1) / v with v = 0.00475. The trim bench replays the two-temperature procedure at DC on every mismatch sample (rows drift_mismatch, drift_fused, vref_trimmed, vref_fused and readback_hold), and the drift bench reports both procedures on the nominal part at each corner. The constants are those of `tcl/procedure.tcl`, taken from the nominal design at tt on the extracted core.
 
 ## Layout of the work tree
 
 | Folder | Content |
 |---|---|
-| xschem/ | leaf cells, drawn with wires; the trim array alone is typed out by `scripts/gen_schematics.tcl`, which says so on the sheet |
+| xschem/ | leaf cells, drawn with wires; the trim and slope arrays alone are typed out by `scripts/gen_schematics.tcl`, which says so on the sheet |
 | layout/ | the Magic scripts of the drawn blocks, the rhigh marker script, the rule script and the picture script |
 | spice/ | the hand-written levels above them: pawgap_core, pawgap_comp, pawgap_cal (d_cosim and bridges) and pawgap |
 | rtl/, tb/ | the FSM, its d_cosim wrapper, and its self-checking bench |
 | flow/ | the settings, constraints and scripts of the FSM's OpenROAD flow and its bench |
 | model/ | the Verilog-A model of the reference |
-| scripts/ | the trim array writer, the datasheet writer, the model records, the model figures and the writer of the results table |
-| benches/ | ngspice decks, the DC rig they share, and the Tcl command benches (trim search, headroom, mirror ratio, M5 offset) |
-| tcl/ | measurement code (raw file reader, box drift, slope, peak, settling, trim code, netlist lookup) and the model's equations and fit |
+| scripts/ | the array writer, the test runner of `make test` and its processor-time table, the datasheet writer, the model records and their plot, the model figures, the crossing sweep and the writer of the results table |
+| benches/ | ngspice decks, the DC rig they share, and the Tcl command benches (the trim procedure, the slope DAC steps, the runs with the tester's slope code, headroom, mirror ratio, M5 offset) |
+| tcl/ | measurement code (raw file reader, box drift, slope, secant slope, peak, settling, trim code, netlist lookup), the trim procedure and the tester's arithmetic, and the model's equations and fit |
 | tests/ | tests of the measurement code and of the rule script, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet and its template, the review table, the design notes and the pictures |
 
