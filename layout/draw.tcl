@@ -50,3 +50,69 @@ proc port_label {name layer x y index} {
     label $name c $layer
     port make $index
 }
+
+# Vertical track on Metal3
+proc track {x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Metal2 stub across a device row, with a Via2 onto the track at x
+# The channel of a device with one row of gate contacts on top lies 0.095 um
+# below its origin; the stub is centred there, half as wide as its strips.
+proc stub {x1 x2 y x half} {
+    set centre [expr {$y - 0.095}]
+    rect m2 $x1 [expr {$centre - $half}] $x2 [expr {$centre + $half}]
+    cut via2 $x $centre 0.15
+}
+
+# Via2 from the gate pad of a device of width w onto the strap at x
+# The pad centre lies w/2 + 0.125 um above the device origin.
+proc gate_via {x y w {half 0.3}} {
+    set pad [expr {$y + $w / 2.0 + 0.125}]
+    rect via2 [expr {$x - $half}] [expr {$pad - 0.1}] [expr {$x + $half}] [expr {$pad + 0.1}]
+}
+
+# One row of a column of cascoded current units
+# Places the unit and its cascode at y, joins the unit drain to the cascode
+# source and to the track at u_x, the cascode drain to the track at c_x, and
+# ties both gates to the pg and pc straps, or a dummy's gates to its own.
+# The column geometry comes from the calling script's variables.
+proc cascode_row {unit_instance cascode_instance y u_x c_x dummy} {
+    global unit_cell cascode_cell x_unit x_cascode w stub_half
+    global unit_drain cascode_source cascode_drain
+    global x_pg x_pc x_unit_dummy x_cascode_dummy
+    device $unit_instance $unit_cell $x_unit $y
+    device $cascode_instance $cascode_cell $x_cascode $y
+    stub $unit_drain $cascode_source $y $u_x $stub_half
+    stub $cascode_drain [expr {$c_x + 0.3}] $y $c_x $stub_half
+    if {$dummy} {
+        gate_via $x_unit_dummy $y $w
+        gate_via $x_cascode_dummy $y $w 0.2
+    } else {
+        gate_via $x_pg $y $w
+        gate_via $x_pc $y $w 0.2
+    }
+}
+
+# Dummy gate straps and dummy drain tracks, each dropped onto the tie ring
+proc dummy_drops {straps tracks y_low y_drop} {
+    foreach x $straps {
+        track $x $y_low [expr {$y_drop + 0.25}] 0.6
+    }
+    foreach x $tracks {
+        track $x $y_low [expr {$y_drop + 0.25}]
+    }
+    foreach x [concat $straps $tracks] {
+        ring_drop $x $y_drop
+    }
+}
+
+# Label a list of ports {name layer x y ...}, numbered in order
+proc port_labels {pins} {
+    set index 1
+    foreach {name layer x y} $pins {
+        port_label $name $layer $x $y $index
+        incr index
+    }
+}

@@ -13,31 +13,15 @@ cellname create pawgap_slope
 load pawgap_slope
 select top cell
 
-# Vertical track on Metal3
-proc track {x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Metal2 stub across a row, with a Via2 onto the track at x
-# The strips of a w = 1 um device span y - 0.565 to y + 0.375 about its origin.
-proc stub {x1 x2 y x} {
-    rect m2 $x1 [expr {$y - 0.395}] $x2 [expr {$y + 0.205}]
-    cut via2 $x [expr {$y - 0.095}] 0.15
-}
-
-# Via2 from a gate pad onto the strap at x
-proc gate_via {x y {half 0.3}} {
-    rect via2 [expr {$x - $half}] [expr {$y + 0.525}] [expr {$x + $half}] [expr {$y + 0.725}]
-}
-
 # Device cells
 # One row of gate contacts on top puts the pad 0.625 um above the origin and
 # the channel centre 0.095 um below it.
+set w 1
+set stub_half 0.3
 set opts {nf 1 topc 1 botc 0 doports 0 guard 0}
-set unit_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 39.5 {*}$opts]
-set cascode_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 5 {*}$opts]
-set switch_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 1 {*}$opts]
+set unit_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l 39.5 {*}$opts]
+set cascode_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l 5 {*}$opts]
+set switch_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l 1 {*}$opts]
 load pawgap_slope
 
 # Column of units, top half
@@ -108,21 +92,7 @@ foreach group $column_order {
         set unit_instance XMu${group}_$index
         set cascode_instance XMc${group}_$index
     }
-    device $unit_instance $unit_cell $x_unit $y
-    device $cascode_instance $cascode_cell $x_cascode $y
-
-    # Join unit drain and cascode source, and each to its track
-    stub $unit_drain $cascode_source $y $u_track($group)
-    stub $cascode_drain [expr {$c_track($group) + 0.3}] $y $c_track($group)
-
-    # Tie gates to pg and pc, dummy gates to vdd
-    if {$group eq "D"} {
-        gate_via $x_unit_dummy $y
-        gate_via $x_cascode_dummy $y 0.2
-    } else {
-        gate_via $x_pg $y
-        gate_via $x_pc $y 0.2
-    }
+    cascode_row $unit_instance $cascode_instance $y $u_track($group) $c_track($group) [expr {$group eq "D"}]
     incr row
 }
 
@@ -187,15 +157,7 @@ foreach row $tie_after {
 
 # Dummy tracks and the source strap to the top of the ring
 set y_drop [expr {$ring_top + 0.3}]
-foreach x [list $x_unit_dummy $x_cascode_dummy] {
-    track $x $y_low [expr {$y_drop + 0.25}] 0.6
-}
-foreach x [list $u_track(D) $c_track(D)] {
-    track $x $y_low [expr {$y_drop + 0.25}]
-}
-foreach x [list $x_unit_dummy $u_track(D) $x_cascode_dummy $c_track(D)] {
-    ring_drop $x $y_drop
-}
+dummy_drops [list $x_unit_dummy $x_cascode_dummy] [list $u_track(D) $c_track(D)] $y_low $y_drop
 cut via1 $x_source [expr {$ring_top - 0.3}]
 
 # Substrate ring
@@ -218,11 +180,7 @@ lappend pins \
     pc m3 $x_pc $y_label \
     vdd m2 $x_source $y_label \
     vss m1 [expr {$sub_left + 0.05}] 0.0
-set index 1
-foreach {name layer x y} $pins {
-    port_label $name $layer $x $y $index
-    incr index
-}
+port_labels $pins
 
 # Write the GDS
 select top cell

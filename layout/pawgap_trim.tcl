@@ -13,31 +13,15 @@ cellname create pawgap_trim
 load pawgap_trim
 select top cell
 
-# Vertical track on Metal3
-proc track {x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Metal2 stub along a device strip, with a Via2 onto the track at x
-# Strips of a w = 0.5 um device span y - 0.315 to y + 0.125 about its origin.
-proc stub {x1 x2 y x} {
-    rect m2 $x1 [expr {$y - 0.315}] $x2 [expr {$y + 0.125}]
-    cut via2 $x [expr {$y - 0.095}] 0.15
-}
-
-# Via2 from a gate pad onto the strap at x
-proc gate_via {x y {half 0.3}} {
-    rect via2 [expr {$x - $half}] [expr {$y + 0.275}] [expr {$x + $half}] [expr {$y + 0.475}]
-}
-
 # Device cells
 # Every device has one row of gate contacts on top, so its pad lies 0.375 um
 # above the origin and its channel 0.095 um below it.
+set w 0.5
+set stub_half 0.22
 set opts {nf 1 topc 1 botc 0 doports 0 guard 0}
-set unit_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.5 l 40 {*}$opts]
-set cascode_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.5 l 5 {*}$opts]
-set switch_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 0.5 l 0.5 {*}$opts]
+set unit_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l 40 {*}$opts]
+set cascode_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l 5 {*}$opts]
+set switch_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l 0.5 {*}$opts]
 load pawgap_trim
 
 # Column of units, top to bottom
@@ -111,21 +95,7 @@ foreach group $column_order {
         set unit_instance XMu${group}_$index
         set cascode_instance XMc${group}_$index
     }
-    device $unit_instance $unit_cell $x_unit $y
-    device $cascode_instance $cascode_cell $x_cascode $y
-
-    # Unit drain to cascode source and its track, cascode drain to its track
-    stub $unit_drain $cascode_source $y $u_track($group)
-    stub $cascode_drain [expr {$s_track($group) + 0.3}] $y $s_track($group)
-
-    # Gates to pg and pc, dummy gates to vdd
-    if {$group eq "D"} {
-        gate_via $x_unit_dummy $y
-        gate_via $x_cascode_dummy $y 0.2
-    } else {
-        gate_via $x_pg $y
-        gate_via $x_pc $y 0.2
-    }
+    cascode_row $unit_instance $cascode_instance $y $u_track($group) $s_track($group) [expr {$group eq "D"}]
     incr row
 }
 
@@ -159,7 +129,7 @@ foreach bit {4 3 2 1 0} {
     track $x [expr {$y_switch - 0.3}] $y_high
 
     # Shared source to the bit's track
-    stub [expr {$x - 0.56}] [expr {$x + 0.56}] $y_switch $x
+    stub [expr {$x - 0.56}] [expr {$x + 0.56}] $y_switch $x $stub_half
 
     # Msa drain up to sa, Msb drain down to va
     rect m2 [expr {$x - 1.75}] [expr {$y_switch - 0.315}] [expr {$x - 1.24}] [expr {$y_switch + 0.125}]
@@ -193,15 +163,7 @@ foreach y [list $y_tie -$y_tie [expr {$y_bottom - 2.5}]] {
 
 # Dummy tracks and the source strap to the top of the ring
 set y_drop [expr {$ring_top + 0.3}]
-foreach x [list $x_unit_dummy $x_cascode_dummy] {
-    track $x $y_low [expr {$y_drop + 0.25}] 0.6
-}
-foreach x [list $u_track(D) $s_track(D)] {
-    track $x $y_low [expr {$y_drop + 0.25}]
-}
-foreach x [list $x_unit_dummy $u_track(D) $x_cascode_dummy $s_track(D)] {
-    ring_drop $x $y_drop
-}
+dummy_drops [list $x_unit_dummy $x_cascode_dummy] [list $u_track(D) $s_track(D)] $y_low $y_drop
 cut via1 $x_source [expr {$ring_top - 0.3}]
 
 # Substrate ring
@@ -231,11 +193,7 @@ lappend pins \
     pc m3 $x_pc $y_label \
     vdd m2 $x_source $y_label \
     vss m1 [expr {$sub_left + 0.05}] 0.0
-set index 1
-foreach {name layer x y} $pins {
-    port_label $name $layer $x $y $index
-    incr index
-}
+port_labels $pins
 
 # Write the GDS
 select top cell
