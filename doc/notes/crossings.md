@@ -56,3 +56,66 @@ The configurations of the four drawn blocks carry the six crossings as corners o
 | ss, -40 C, 2.4 V, res bcs | 8.00006 | 0.0008 % | 0.179 % | 0.120 % |
 | ff, 105 C, 3.6 V, res wcs | 8.00007 | 0.0120 % | 0.204 % | 0.221 % |
 
+
+## With the slope trim
+
+With the slope DAC and the tester's procedure in place, every start-up takes the slope code that the tester would fuse at its corner (`benches/fused.tcl`, two DC reads at 27 C and 105 C), and the crossings were run again. The two crossings that failed before are now rows of the crossings configuration, on top of the four supply and passive crossings:
+
+| Crossing | Before the slope trim | With the slope trim |
+|---|---|---|
+| ff, -40 C, 3.6 V, res wcs, hbt bcs | every start-up stopped with "timestep too small" at 4.7 us | code 63, Vref error 0.33 %, clamp 0.033 mV |
+| ss, 105 C, 2.4 V, res bcs, hbt wcs | Vref error 2.98 %, 2.6 % to 3.4 % on samples | code 0, Vref error 1.04 %, clamp 0.012 mV |
+
+The solver stall was a floating node of the start-up's leaker chain, not the slope trim (see the note on the leaker loads). The Vref error at the second crossing falls because the code that sets the slope also removes the PTAT-like share of the error at 27 C.
+
+The drift after the procedure at the four res/hbt and passive crossings (`signoff sim signoff/pawgap_crossings.toml drift --corner CROSSING`, drawn blocks extracted, the rest schematic) is now held to 40 ppm/C:
+
+| Crossing | Slope code | Drift after the procedure | Slope left |
+|---|---|---|---|
+| tt, res wcs, hbt bcs | 63 | 9.3 ppm/C | -6.1 ppm/C |
+| tt, res bcs, hbt wcs | 0 | 33.8 ppm/C | +27.6 ppm/C |
+| ss, -40 C, 2.4 V, res bcs | 1 | 9.3 ppm/C | -8.1 ppm/C |
+| ff, 105 C, 3.6 V, res wcs | 56 | 11.8 ppm/C | +3.3 ppm/C |
+
+Both res/hbt crossings end at a range end of the DAC, so the range of about -99 and +82 ppm/C about code 32 is too short for them (see the note on the slope unit). The row holds at res bcs, hbt wcs with 6 ppm/C to spare, because 28 ppm/C of slope is left there.
+
+## Start-up at every crossing of the ranges
+
+`make crossing-sweep` runs the whole-circuit start-up once at each of the 32 crossings of MOS corner (ss, ff, sf and fs), temperature (-40 C and 105 C), battery (2.4 V and 3.6 V) and the resistor against the HBT corner (wcs against bcs, both ways), each with the slope code that the tester would fuse there. Its run of commit 79daf2b (`make crossing-sweep SWEEP_JOBS=4`, nominal devices, drawn blocks extracted, the rest schematic) holds every row, with the largest Vref error 1.15 %, the largest clamp offset 0.121 mV, the highest Vref during start-up 1.087 V and at most 80 cycles to done:
+
+| MOS | Temperature | Battery | Resistor, HBT | Slope code | Vref error | Clamp offset | Vref peak | Cycles to done |
+|---|---|---|---|---|---|---|---|---|
+| ss | -40 C | 2.4 V | wcs, bcs | 63 | 0.41 % | 0.011 mV | 0.999 V | 80 |
+| ss | -40 C | 2.4 V | bcs, wcs | 0 | 0.57 % | 0.004 mV | 1.008 V | 75 |
+| ss | -40 C | 3.6 V | wcs, bcs | 63 | 0.38 % | 0.031 mV | 1.073 V | 73 |
+| ss | -40 C | 3.6 V | bcs, wcs | 0 | 0.59 % | 0.023 mV | 1.009 V | 70 |
+| ss | 105 C | 2.4 V | wcs, bcs | 63 | 0.42 % | 0.018 mV | 0.999 V | 80 |
+| ss | 105 C | 2.4 V | bcs, wcs | 0 | 1.04 % | 0.012 mV | 1.012 V | 77 |
+| ss | 105 C | 3.6 V | wcs, bcs | 63 | 0.38 % | 0.042 mV | 1.000 V | 72 |
+| ss | 105 C | 3.6 V | bcs, wcs | 0 | 1.07 % | 0.034 mV | 1.013 V | 70 |
+| ff | -40 C | 2.4 V | wcs, bcs | 63 | 0.36 % | 0.014 mV | 0.999 V | 77 |
+| ff | -40 C | 2.4 V | bcs, wcs | 0 | 0.61 % | 0.007 mV | 1.008 V | 73 |
+| ff | -40 C | 3.6 V | wcs, bcs | 63 | 0.33 % | 0.033 mV | 1.087 V | 72 |
+| ff | -40 C | 3.6 V | bcs, wcs | 0 | 0.64 % | 0.025 mV | 1.009 V | 70 |
+| ff | 105 C | 2.4 V | wcs, bcs | 63 | 0.30 % | 0.121 mV | 1.001 V | 77 |
+| ff | 105 C | 2.4 V | bcs, wcs | 0 | 1.11 % | 0.015 mV | 1.013 V | 75 |
+| ff | 105 C | 3.6 V | wcs, bcs | 63 | 0.32 % | 0.048 mV | 1.000 V | 71 |
+| ff | 105 C | 3.6 V | bcs, wcs | 0 | 1.14 % | 0.038 mV | 1.014 V | 70 |
+| sf | -40 C | 2.4 V | wcs, bcs | 63 | 0.39 % | 0.013 mV | 0.999 V | 78 |
+| sf | -40 C | 2.4 V | bcs, wcs | 0 | 0.59 % | 0.006 mV | 1.008 V | 74 |
+| sf | -40 C | 3.6 V | wcs, bcs | 63 | 0.36 % | 0.032 mV | 1.082 V | 72 |
+| sf | -40 C | 3.6 V | bcs, wcs | 0 | 0.61 % | 0.024 mV | 1.009 V | 70 |
+| sf | 105 C | 2.4 V | wcs, bcs | 63 | 0.32 % | 0.121 mV | 1.000 V | 78 |
+| sf | 105 C | 2.4 V | bcs, wcs | 0 | 1.15 % | 0.118 mV | 1.015 V | 75 |
+| sf | 105 C | 3.6 V | wcs, bcs | 63 | 0.34 % | 0.046 mV | 1.000 V | 71 |
+| sf | 105 C | 3.6 V | bcs, wcs | 0 | 1.11 % | 0.037 mV | 1.014 V | 70 |
+| fs | -40 C | 2.4 V | wcs, bcs | 63 | 0.41 % | 0.012 mV | 0.999 V | 79 |
+| fs | -40 C | 2.4 V | bcs, wcs | 0 | 0.57 % | 0.006 mV | 1.008 V | 74 |
+| fs | -40 C | 3.6 V | wcs, bcs | 63 | 0.38 % | 0.032 mV | 1.069 V | 73 |
+| fs | -40 C | 3.6 V | bcs, wcs | 0 | 0.59 % | 0.024 mV | 1.009 V | 70 |
+| fs | 105 C | 2.4 V | wcs, bcs | 63 | 0.35 % | 0.120 mV | 1.000 V | 79 |
+| fs | 105 C | 2.4 V | bcs, wcs | 0 | 1.05 % | 0.013 mV | 1.013 V | 76 |
+| fs | 105 C | 3.6 V | wcs, bcs | 63 | 0.37 % | 0.044 mV | 1.000 V | 72 |
+| fs | 105 C | 3.6 V | bcs, wcs | 0 | 1.08 % | 0.035 mV | 1.013 V | 70 |
+
+Every crossing takes a range end of the slope DAC, because the resistor sheet against the HBT corner tilts the slope by about 100 ppm/C either way. The Vref error is largest with res bcs and hbt wcs at 105 C, where the slope left at code 0 also moves Vref. The start-up peak is highest with fast MOS at -40 C and 3.6 V, 13 mV under the 1.1 V row.

@@ -8,7 +8,7 @@ The first units were 2 um by 75 um, because a wide unit keeps its share of M1 al
 
 ## Range and step
 
-Because the step shrinks as 1/(1 + beta), a 6-bit DAC cannot give both a step of at most 4 ppm/C at code 0 and a range of 100 ppm/C above code 32: with the step at code 0 held near 3.6 ppm/C, the range is about -104 and +86 ppm/C about code 32 at tt (slope_step bench). The range above code 32 covers ss_cold, whose nominal slope at code 32 is -24 ppm/C, with three sigma of mismatch to spare. The res wcs, hbt bcs crossing needs about 95 ppm/C above code 32, so it ends about 9 ppm/C short of its best code (see the note on the crossed corners).
+Because the step shrinks as 1/(1 + beta), a 6-bit DAC cannot give both a step of at most 4 ppm/C at code 0 and a range of 100 ppm/C above code 32. With the step at code 0 at 3.4 ppm/C, the range is -99 and +82 ppm/C about code 32 at tt and -101 and +83 ppm/C at ff_hot (slope_step bench, extracted core). A step of 4 ppm/C at code 0 would give only about 95 ppm/C above code 32. The range above code 32 covers ss_cold, whose nominal slope at code 32 is -24 ppm/C, with three sigma of mismatch to spare. Both res/hbt crossings end at a range end, res wcs with hbt bcs at code 63 with 6 ppm/C of slope left and res bcs with hbt wcs at code 0 with 28 ppm/C left, so the budget of at least 100 ppm/C each way is listed as not met (see the note on the crossed corners).
 
 ## Switches instead of a dump
 
