@@ -12,7 +12,11 @@ Vdvdd dvdd 0 pwl(0 0 100u 0 110u {dvdd})
 * host reset released after the logic supply, clock from the start
 Vrst rst_drive 0 pwl(0 0 120u 0 120.005u {dvdd})
 Rrst rst_drive rst_n 1k
-Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+* The clock is a 1 MHz sine that crosses dvdd/2 upwards every 1 us from 0.5 us.
+* A sine sets no breakpoints, so the solver takes long steps while the logic
+* is idle. The FSM takes each crossing as a clock edge at the first time point
+* after it, at most one 0.2 us step late.
+Vclk clk_drive 0 sin({dvdd/2} {dvdd/2} 1meg 0.25u 0 270)
 Rclk clk_drive clk 1k
 
 * slope fuses of the host, code 32
@@ -37,7 +41,7 @@ Ctrim0 trim0 0 5f
 
 .control
 save v(vref) v(done) i(vvdd) v(xdut.va) v(xdut.vb)
-tran 0.1u 200u 0 0.1u
+tran 0.2u 200u 0 0.2u
 
 * battery current while the logic supply is still off
 meas tran early_a avg i(vvdd) from=80u to=95u

@@ -12,7 +12,7 @@ Vvdd vdd 0 pwl(0 0 10u {vdd} 40u {vdd} 41u 1.0 51u 1.0 52u {vdd}
 
 .control
 save v(dvdd) v(vref) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.va) v(xdut.vb)
-tran 0.1u 400u 0 0.1u
+tran 0.2u 400u 0 0.2u
 meas tran logic_supply avg v(dvdd) from=80u to=90u
 let half = logic_supply / 2
 let code = 16 * (v(trim4) gt half) + 8 * (v(trim3) gt half) + 4 * (v(trim2) gt half) + 2 * (v(trim1) gt half) + (v(trim0) gt half)

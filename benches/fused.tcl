@@ -18,14 +18,12 @@ set folder [file normalize $folder]
 
 # Read vref at 27 C and 105 C at clamp code 16 and slope code 32, as the tester does
 # The clamp code moves the secant slope by well under one slope step, so the
-# two reads are taken without the clamp search, which would cost five more solutions.
+# two reads are taken without the clamp search, which would cost more solutions.
 set deck [procedure::write_deck $root $folder fuses $header $cells]
 procedure::start $name $deck $dvdd
 procedure::set_slope 32
-procedure::set_temperature $procedure::read_low
-lassign [procedure::solve] va vb low
-procedure::set_temperature $procedure::read_high
-lassign [procedure::solve] va vb high
+set low [dict get [procedure::point 16] vref]
+lassign [procedure::hot_read] high
 procedure::stop
 set code [procedure::slope_code $low $high]
 bench::progress $name [format "vref %.5f V at 27 C and %.5f V at 105 C, slope fuses %d" $low $high $code]

@@ -61,13 +61,10 @@ switch -- $mode {
         }
         set deck [procedure::write_deck $root $folder offset_drift $header $cells]
         procedure::start offset_drift $deck $dvdd
-        procedure::set_temperature $procedure::read_low
         procedure::set_slope 32
         lassign [procedure::search] code untrimmed va vb low
-        procedure::set_temperature $procedure::read_high
-        lassign [procedure::solve] va_hot vb_hot high
+        lassign [procedure::hot_read] high
         set fused [procedure::slope_code $low $high]
-        procedure::set_temperature $procedure::read_low
         procedure::set_slope $fused
         lassign [procedure::search_again $code] code va vb vref
         lassign [procedure::sweep] temperatures sweep
@@ -75,6 +72,7 @@ switch -- $mode {
         foreach name $fingers {
             procedure::ask "alter @n.xcore.xmirror.$name.nsg13_hv_nmos\[delvto\] = [expr {$millivolts * 1e-3}]"
         }
+        procedure::forget
         bench::progress offset "M5 moved by $millivolts mV, slope code $fused kept"
         lassign [procedure::search] moved untrimmed_moved va vb vref
         lassign [procedure::sweep] temperatures sweep

@@ -5,7 +5,7 @@
 .param r0h_l=246.0u r0s_l=114.95u
 .param r1h_l=1097.9u r1s_l=10199u
 .param routh_l=389.1u routs_l=3614u
-.param rth_l=33.1u rts_l=650u
+.param rth_l=30.76u rts_l=747.5u
 
 Vvdd vdd 0 {vdd}
 

@@ -12,7 +12,11 @@ Vvdd vdd 0 pwl(0 0 20u 0 1.02m {vdd})
 * host reset released before the battery is up
 Vrst rst_drive 0 pwl(0 0 15u 0 15.005u {dvdd})
 Rrst rst_drive rst_n 1k
-Vclk clk_drive 0 pulse(0 {dvdd} 0.5u 5n 5n 495n 1u)
+* The clock is a 1 MHz sine that crosses dvdd/2 upwards every 1 us from 0.5 us.
+* A sine sets no breakpoints, so the solver takes long steps while the logic
+* is idle. The FSM takes each crossing as a clock edge at the first time point
+* after it, at most one 0.2 us step late.
+Vclk clk_drive 0 sin({dvdd/2} {dvdd/2} 1meg 0.25u 0 270)
 Rclk clk_drive clk 1k
 
 * slope fuses of the host, code 32
@@ -37,7 +41,7 @@ Ctrim0 trim0 0 5f
 
 .control
 save v(vref) v(done) v(vdd) v(xdut.va) v(xdut.vb)
-tran 0.2u 1.06m 0 0.1u
+tran 0.2u 1.06m 0 0.2u
 meas tran done_at when v(done)=0.5 rise=1
 meas tran done_vdd_v find v(vdd) at=done_at
 let clamp = v(xdut.va) - v(xdut.vb)

@@ -7,7 +7,7 @@ Vvdd vdd 0 pwl(0 0 10u {vdd})
 
 .control
 save v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) i(vdvdd) v(xdut.va) v(xdut.vb)
-tran 0.1u 100u 0 0.1u
+tran 0.2u 100u 0 0.2u
 write startup.raw v(vref) v(done) v(clk) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) i(vvdd) i(vdvdd)
 let clamp = v(xdut.va) - v(xdut.vb)
 meas tran offset_v avg clamp from=90u to=100u

@@ -60,23 +60,20 @@ set deck [procedure::write_deck $root $folder $mode $header $env(SIGNOFF_NETLIST
 procedure::start $mode $deck $env(SIGNOFF_DVDD)
 
 # Calibrate at 27 C with slope code 32
-procedure::set_temperature $procedure::read_low
 procedure::set_slope 32
 lassign [procedure::search] code untrimmed va vb low
 procedure::progress [format "27 C, slope code 32: trim code %d, vref = %.5f V" $code $low]
 
 # Read vref at 105 C with the same codes, as a part kept powered on the tester
 # hold must stay high there, or the FSM would search again between the two reads.
-procedure::set_temperature $procedure::read_high
-lassign [procedure::solve] va_hot vb_hot high
-set hold_lost [expr {[procedure::voltage hold] < $env(SIGNOFF_DVDD) / 2.0}]
+lassign [procedure::hot_read] high hold
+set hold_lost [expr {$hold < $env(SIGNOFF_DVDD) / 2.0}]
 procedure::progress [format "105 C: vref = %.5f V, hold %s" $high [expr {$hold_lost ? "low" : "high"}]]
 
 # Choose the slope code and search again at 27 C with it
 set fused [procedure::slope_code $low $high]
 set level [procedure::level_code $low]
 procedure::progress "slope code $fused from the two reads, $level from the 27 C read alone"
-procedure::set_temperature $procedure::read_low
 procedure::set_slope $fused
 lassign [procedure::search_again $code] code va vb vref
 

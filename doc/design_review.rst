@@ -31,7 +31,7 @@ means that the run is not built yet; both stand in ``signoff/pending``.
        not, so a part trimmed at 27 C drifts more than a nominal one.
      - high
      - A resistor Rt in each clamp source, with the trim units injected at the source of M5, so
-       the step is Iu Rt. Rt holds 32 % rsil to follow the unit current over temperature, and Rb1
+       the step is Iu Rt. Rt holds 37 % rsil to follow the unit current over temperature, and Rb1
        is shortened by the drop on Rt.
      - Bench ``offset_drift``: the drift bench with every M5 finger moved by 2 mV, row
        drift_clamp_offset (2 ppm/C). Measured 0.19, 1.21 and 0.58 ppm/C at tt, ss_cold and
@@ -123,8 +123,8 @@ means that the run is not built yet; both stand in ``signoff/pending``.
        could run to code 0 or 31 and still pass the 2 % row.
      - high
      - A trim bit of 1 steers its current through M5, which lowers va. comp = 1 means va > vb at
-       the strobe, and the FSM keeps a bit while comp is 1. The trim and drift benches replay the
-       search with the same rule.
+       the strobe, and the FSM keeps a bit while comp is 1. The trim and drift benches end their
+       search on the last code with va above vb, where the FSM's trials end on a monotonic DAC.
      - Row clamp_after_cal holds abs(va - vb) after done to 0.35 mV at every corner. Benches
        ``skew_up`` and ``skew_down`` run the whole start-up with the M5 threshold moved by +1 mV and
        -1 mV, rows clamp_after_cal_skew_up and _down.

@@ -7,13 +7,13 @@ array set total {
     r0h 246.0
     r1h 1097.9
     routh 389.1
-    rtah 33.1
-    rtbh 33.1
+    rtah 30.76
+    rtbh 30.76
     r0s 114.95
     r1s 10199.0
     routs 3614.0
-    rtas 650.0
-    rtbs 650.0
+    rtas 747.5
+    rtbs 747.5
 }
 
 # Segments and spacing, um

@@ -20,6 +20,12 @@ namespace eval procedure {
     variable vref_spread 0.00475
     variable read_low 27.0
     variable read_high 105.0
+
+    # Change of va - vb for one trim code at 27 C, for the first guess of the search
+    variable trim_step 0.107e-3
+
+    # Solved trim codes at the present slope code and devices
+    variable points {}
 }
 
 proc procedure::fail {message} {
@@ -65,6 +71,7 @@ proc procedure::start {name deck logic_high} {
     variable high
     set caller $name
     set high $logic_high
+    forget
     set spice [open "|ngspice -p [list $deck] 2>@1" r+]
     fconfigure $spice -buffering line
     set log [open [file rootname $deck].log w]
@@ -103,7 +110,32 @@ proc procedure::ask {command} {
     return $lines
 }
 
-# Read one node voltage of the last solution
+proc procedure::set_trim_bit {bit on} {
+    variable high
+    ask "alter vcode$bit dc = [expr {$on ? $high : 0}]"
+}
+
+proc procedure::set_slope {code} {
+    variable high
+    forget
+    for {set bit 0} {$bit < 6} {incr bit} {
+        ask "alter vslope$bit dc = [expr {($code >> $bit) & 1 ? $high : 0}]"
+    }
+}
+
+proc procedure::set_code {code} {
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set_trim_bit $bit [expr {($code >> $bit) & 1}]
+    }
+}
+
+# Drop the solved points after a change of the slope code or of a device
+proc procedure::forget {} {
+    variable points
+    set points {}
+}
+
+# Read one node voltage of the last operating point
 proc procedure::voltage {node} {
     set lines [ask "print v($node)"]
     foreach line $lines {
@@ -114,91 +146,101 @@ proc procedure::voltage {node} {
     fail "no value for v($node) in: [join $lines { | }]"
 }
 
-# Solve the operating point and read va, vb and vref
-proc procedure::solve {} {
-    ask op
-    return [list [voltage va] [voltage vb] [voltage vref]]
-}
-
 proc procedure::set_temperature {celsius} {
     ask "option temp=$celsius"
 }
 
-proc procedure::set_trim_bit {bit on} {
-    variable high
-    ask "alter vcode$bit dc = [expr {$on ? $high : 0}]"
+# Solve one trim code at 27 C and keep it
+proc procedure::point {code} {
+    variable points
+    variable read_low
+    if {[dict exists $points $code]} {
+        return [dict get $points $code]
+    }
+    set_code $code
+    set_temperature $read_low
+    ask op
+    set values [dict create]
+    foreach node {va vb vref} {
+        dict set values $node [voltage $node]
+    }
+    dict set points $code $values
+    progress [format "code %d: va - vb = %.4f mV" $code [expr {([dict get $values va] - [dict get $values vb]) * 1e3}]]
+    return $values
 }
 
-proc procedure::set_slope {code} {
-    variable high
-    for {set bit 0} {$bit < 6} {incr bit} {
-        ask "alter vslope$bit dc = [expr {($code >> $bit) & 1 ? $high : 0}]"
-    }
+# Read vref and hold at 105 C with the codes held, as a part kept powered on the tester
+proc procedure::hot_read {} {
+    variable read_low
+    variable read_high
+    set_temperature $read_high
+    ask op
+    set values [list [voltage vref] [voltage hold]]
+    set_temperature $read_low
+    return $values
 }
 
-# Replay the search from code 16: a bit is kept while va stays above vb
-# The trial of bit 4 is code 16 itself, so it is solved once and also gives the
-# untrimmed point. Returns the code, the untrimmed vref and the trimmed va, vb, vref.
-proc procedure::search {} {
-    set_trim_bit 4 1
-    foreach bit {3 2 1 0} {
-        set_trim_bit $bit 0
-    }
-    lassign [solve] va vb vref
-    set untrimmed $vref
-    set code 0
-    foreach bit {4 3 2 1 0} {
-        if {$bit != 4} {
-            set_trim_bit $bit 1
-            lassign [solve] va vb vref
+# va - vb at one trim code
+proc procedure::difference {code} {
+    set values [point $code]
+    foreach node {va vb} {
+        set value [dict get $values $node]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "code $code: $node is \"$value\", not a finite number"
         }
-        set keep [expr {$va > $vb}]
-        progress [format "bit %d: va - vb = %.4f mV, %s" $bit [expr {($va - $vb) * 1e3}] [expr {$keep ? "kept" : "cleared"}]]
-        if {$keep} {
-            incr code [expr {1 << $bit}]
+    }
+    return [expr {[dict get $values va] - [dict get $values vb]}]
+}
+
+proc procedure::above {code} {
+    return [expr {[difference $code] > 0}]
+}
+
+# Walk from a code to the last one with va above vb
+# The FSM keeps a bit while va stays above vb, and va - vb falls with the code,
+# so its search ends on the last code with va above vb, or on code 0 when there
+# is none. The walk moves one code at a time until the sign changes between the
+# code and the one above.
+proc procedure::walk {code} {
+    while {1} {
+        if {[above $code]} {
+            if {$code == 31 || ![above [expr {$code + 1}]]} {
+                break
+            }
+            incr code
         } else {
-            set_trim_bit $bit 0
+            if {$code == 0} {
+                break
+            }
+            incr code -1
+            if {[above $code]} {
+                break
+            }
         }
     }
+    set_code $code
+    return $code
+}
 
-    # The last trial is the trimmed point when it kept bit 0
-    if {!$keep} {
-        lassign [solve] va vb vref
-    }
-    return [list $code $untrimmed $va $vb $vref]
+# Find the code that the search ends on, from code 16
+# Code 16 gives the untrimmed point and, with the nominal step, the first guess,
+# so the walk usually solves three points where a replay of the five trials solves six.
+# Returns the code, the untrimmed vref and the trimmed va, vb, vref.
+proc procedure::search {} {
+    variable trim_step
+    set guess [expr {16 + int(floor([difference 16] / $trim_step))}]
+    set start [point 16]
+    set code [walk [expr {max(0, min(31, $guess))}]]
+    set final [point $code]
+    return [list $code [dict get $start vref] [dict get $final va] [dict get $final vb] [dict get $final vref]]
 }
 
 # Search again after a change that leaves the clamp offset nearly as it was
-# The search lands on the code below the sign change of va - vb, because that
-# difference falls with the code. When the earlier code still sits there, a
-# replay would take the same decisions, so only its two neighbouring points are
-# solved; otherwise the search is replayed in full.
+# The walk starts from the earlier code, so it usually solves only that code and the next.
 proc procedure::search_again {code} {
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set_trim_bit $bit [expr {($code >> $bit) & 1}]
-    }
-    lassign [solve] va vb vref
-    set above [expr {$va > $vb}]
-    if {$code < 31} {
-        set next [expr {$code + 1}]
-        for {set bit 0} {$bit < 5} {incr bit} {
-            set_trim_bit $bit [expr {($next >> $bit) & 1}]
-        }
-        lassign [solve] va_next vb_next vref_next
-        set below [expr {!($va_next > $vb_next)}]
-    } else {
-        set below 1
-    }
-    if {($above || $code == 0) && $below} {
-        progress [format "code %d still below the sign change, va - vb = %.4f mV" $code [expr {($va - $vb) * 1e3}]]
-        for {set bit 0} {$bit < 5} {incr bit} {
-            set_trim_bit $bit [expr {($code >> $bit) & 1}]
-        }
-        return [list $code $va $vb $vref]
-    }
-    progress "code $code no longer below the sign change, replaying the search"
-    lassign [search] code untrimmed va vb vref
-    return [list $code $va $vb $vref]
+    set code [walk $code]
+    set final [point $code]
+    return [list $code [dict get $final va] [dict get $final vb] [dict get $final vref]]
 }
 
 # Sweep temperature with the codes held and return the temperatures and vref

@@ -66,3 +66,78 @@ case "slope and level code refuse a garbled read" {
     check_error "*not a positive number*" {procedure::slope_code 1.0 -0.5}
     check_error "*not a positive number*" {procedure::level_code inf}
 }
+
+# Replace the solver by a clamp whose va - vb falls linearly with the code and
+# crosses zero at the given code, and count the points solved
+proc fake_clamp {crossing {step 0.107e-3}} {
+    set ::solved {}
+    set ::kept {}
+    proc ::procedure::set_code {code} {}
+    proc ::procedure::point {code} [string map [list @CROSSING@ $crossing @STEP@ $step] {
+        if {![dict exists $::kept $code]} {
+            lappend ::solved $code
+            set difference [expr {(@CROSSING@ - $code) * @STEP@}]
+            dict set ::kept $code [dict create va [expr {0.6 + $difference}] vb 0.6 vref [expr {1.0 + $code * 1e-4}]]
+        }
+        return [dict get $::kept $code]
+    }]
+}
+
+# Replay the five trials of the FSM on the same clamp
+proc replay {} {
+    set code 0
+    foreach bit {16 8 4 2 1} {
+        set values [procedure::point [expr {$code | $bit}]]
+        if {[dict get $values va] > [dict get $values vb]} {
+            incr code $bit
+        }
+    }
+    return $code
+}
+
+# va - vb crosses zero at 17.4, so code 17 is the last with va above vb. Code 16
+# is solved first and gives the untrimmed vref, 1.0016 V.
+case "walk ends on the last code with va above vb" {
+    fake_clamp 17.4
+    lassign [procedure::search] code untrimmed va vb vref
+    check_equal $code 17 "code"
+    check_near $untrimmed 1.0016 1e-9 "untrimmed vref at code 16"
+    check_near $vref 1.0017 1e-9 "vref at the code"
+    check [expr {$va > $vb}] "va above vb at the code"
+    check [expr {[llength $::solved] <= 3}] "at most three points solved, got $::solved"
+}
+
+# With the step taken twice as large as the clamp's, the first guess lands far
+# off, and the walk still ends where the five trials end.
+case "walk agrees with the five trials of the FSM, wherever the crossing lies" {
+    foreach crossing {-3.0 0.2 0.9 5.5 15.99 16.01 22.7 30.5 31.2 40.0} {
+        foreach step {0.107e-3 0.214e-3 0.05e-3} {
+            fake_clamp $crossing $step
+            set expected [replay]
+            fake_clamp $crossing $step
+            check_equal [lindex [procedure::search] 0] $expected "crossing $crossing, step $step"
+        }
+    }
+}
+
+case "walk from an earlier code solves its neighbour only" {
+    fake_clamp 9.3
+    check_equal [lindex [procedure::search_again 9] 0] 9 "code kept"
+    check_equal $::solved {9 10} "points solved"
+    fake_clamp 12.6
+    check_equal [lindex [procedure::search_again 9] 0] 12 "code moved up"
+    fake_clamp 4.2
+    check_equal [lindex [procedure::search_again 9] 0] 4 "code moved down"
+}
+
+case "walk refuses a garbled clamp voltage" {
+    proc ::procedure::set_code {code} {}
+    proc ::procedure::point {code} {
+        return [dict create va 0.6x vb 0.6 vref 1.0]
+    }
+    check_error "*va is \"0.6x\", not a finite number*" {procedure::search}
+    proc ::procedure::point {code} {
+        return [dict create va 0.6 vb nan vref 1.0]
+    }
+    check_error "*vb is \"nan\", not a finite number*" {procedure::search_again 3}
+}

@@ -18,7 +18,7 @@ T {Sets the trim step Iu*Rt.
 Same width as Routh, so the
 step follows Rout. 156 um2:
 0.40 % one sigma} 370 -650 0 0 0.2 0.2 {}
-T {32 % of Rt in rsil, above the
+T {37 % of Rt in rsil, above the
 share of Rout, cancels the
 drift of the trim unit current} 370 -440 0 0 0.2 0.2 {}
 T {Equal to Rta, so the drops of
@@ -87,10 +87,10 @@ C {sg13g2_pr/rhigh.sym} 440 -150 0 0 {name=R1h value=321.0k w=4.7e-6 l=1097.9e-6
 C {sg13g2_pr/rsil.sym} 440 50 0 0 {name=R1s value=71.67k w=1e-6 l=10199e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 880 -150 0 0 {name=Routh value=113.8k w=4.7e-6 l=389.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 880 50 0 0 {name=Routs value=25.40k w=1e-6 l=3614e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 220 -610 0 0 {name=Rtah value=9.67k w=4.7e-6 l=33.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 220 -410 0 0 {name=Rtas value=4.51k w=1e-6 l=650e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} 660 -610 0 0 {name=Rtbh value=9.67k w=4.7e-6 l=33.1e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 660 -410 0 0 {name=Rtbs value=4.51k w=1e-6 l=650e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 220 -610 0 0 {name=Rtah value=9.01k w=4.7e-6 l=30.76e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 220 -410 0 0 {name=Rtas value=5.19k w=1e-6 l=747.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 660 -610 0 0 {name=Rtbh value=9.01k w=4.7e-6 l=30.76e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 660 -410 0 0 {name=Rtbs value=5.19k w=1e-6 l=747.5e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1400 -150 0 0 {name=Rdh[1:0] value=14.59k w=4.7e-6 l=50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rsil.sym} 1400 50 0 0 {name=Rds[3:0] value=702 w=1e-6 l=100e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 220 -510 0 0 {name=l4 lab=rtam}

@@ -39,3 +39,13 @@ The symmetric input gates, the resized latch and the comparator bench's buffered
 ## After Rt and the longer resistors
 
 The lower branch current slows the whole-circuit transients a little. The clean-clone run of commit 47d73f9 took 28 min 52 s (208 CPU minutes) and failed only because the planted R0 fault no longer applied to the resized schematic. The run of commit 343a0d2, with the fault rebased, took 29 min 10 s (212 CPU minutes) and passed, so the margin under 30 minutes is now under a minute. Any further run must be paid for by a shorter one.
+
+## With the slope trim
+
+The slope trim added the tester's procedure to every trim sample, the slope DAC and its steps, two DC reads before each whole-circuit transient, and the crossed corners. The first clean-clone run with all of it, of commit 4bdb326, took 39 min 43 s (294 CPU minutes). The processor-time table of that run put the command benches under one heading, because they run ngspice from the root of the tree, so `scripts/ngspice_timed` now names each run by the folder of its deck. Counted from the run folders and the ngspice logs, the largest shares were the 60 trim samples (about 65 CPU minutes), 19 whole-circuit start-ups (about 60), the three slow ramps (30) and the three event runs (24).
+
+Three changes, none of which removes a run or a row:
+
+- The host clock of the whole-circuit benches is a sine that crosses dvdd/2 at the same instants as the square wave did. A square wave sets four breakpoints a cycle, after each of which the solver restarts with a short step, so an idle cycle took about 32 time points. With the sine and a 0.2 us step limit an idle cycle takes about 5, and the FSM takes each crossing as a clock edge at most one step late. The slow ramp at tt fell from 36,833 to 9,149 time points (267 CPU s on a quiet machine), and the start-up at tt from 6,997 to 4,789 (126 CPU s against 156), with the same figures to the third digit (clamp 0.02531 mV, Vref error 0.0467 %, 71 cycles, settling 29.7 us).
+- Every DC operating point of the core from scratch takes about 1,300 Newton iterations with dynamic gmin stepping, about 5 s, because a plain Newton start from the junction estimates diverges, and even a step of the trim code from a solved point does not converge without gmin stepping. The trim search therefore no longer replays the five trials of the FSM. It solves code 16, guesses the crossing of va - vb from the nominal step, and walks one code at a time until the sign changes between a code and the one above, which is where the trials end on a monotonic DAC. A sample now takes 6 operating points instead of 10, 55 CPU s instead of 70 on the first sample at tt, with every figure the same.
+- Rt was changed in the same commit (see the note on the clamp offset drift), which moves no run time.

@@ -34,3 +34,18 @@ Attempt 2 quadruples the trim current that enters va and vb, which moves Vref to
 With attempt 5, at tt on the extracted core, the least headroom is 96.5 mV (ss_cold 120 mV, ff_hot 64.3 mV, and 69.3 mV at ss MOS with res bcs, -40 C and 2.4 V). The positive-feedback gain of the loop rises from 0.151 to 0.294 at tt (0.230 at ss_cold, 0.348 at ff_hot), because Rt degenerates the clamp pair. The trimmed Vref error on CI's 20 samples is 1.32 %, 1.80 % and 1.68 %, and the worst drift after the search is 42.3, 57.2 and 66.4 ppm/C (75.1 at ff_hot before), because the threshold offsets of M5 and M6 now cancel flat.
 
 Every resistor of the core was later made 15 % longer to lower the battery current at ff_hot (see the note on the battery current at ff_hot), so Rt is now about 14.3 kohm and Rb1 61 um, with the same drops. The row then reads 0.17, 1.08 and 0.63 ppm/C at tt, ss_cold and ff_hot (extracted, `signoff sim` of each corner, R0 1.1 % shorter than the plain scaling).
+
+## With the slope trim
+
+R1 and Rout now hold 18.25 % rsil instead of 15 % (see the note on the slope procedure), so the branch current, and with it the trim unit current, rises less with temperature. The step Iu Rt then no longer stays flat, and the first clean-clone CI run with the slope trim (commit 4bdb326, extracted) gave 0.42, 2.41 and 1.28 ppm/C at tt, ss_cold and ff_hot, over the row at ss_cold. Moving M5 by +2 mV and searching again lowered the least-squares slope by 2.5, 3.6 and 1.3 ppm/C, which shows a step that falls with temperature against the offset it cancels.
+
+Rt takes more rsil to restore its temperature coefficient, with the total at 27 C kept. Each attempt scaled the rsil segments of Rta and Rtb in CI's extracted netlists of the offset_drift bench and shortened their rhigh part to match (scratch runs, `tclsh` with the procedure of the bench, slope code of each corner kept):
+
+| Attempt | Rt rsil share | Rtah and Rtbh | Rtas and Rtbs | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 5 (before) | 32 % | 33.1 um | 650 um | 0.42 | 2.41 | 1.28 |
+| 6 | 35 % | 31.56 um | 715 um | 0.34 | 2.00 | 0.05 |
+| 7 | 37 % | 30.78 um | 747.5 um | 0.15 | 1.08 | 0.56 |
+| 8 | 38 % | 30.01 um | 780 um | 0.45 | 0.30 | 1.18 |
+
+The design takes attempt 7, drawn with Rtah and Rtbh 30.76 um long and Rtas and Rtbs 747.5 um, which adds one rsil segment to each and widens the resistor block by 3.6 um. The drawn block signs off, and `signoff sim signoff/pawgap.toml offset_drift --corner CORNER` on it gives 0.15, 1.06 and 0.59 ppm/C at tt, ss_cold and ff_hot.
