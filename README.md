@@ -24,7 +24,7 @@ The technique follows "Bandgap voltage reference for IRFPA readout integrated ci
 
 ## Results
 
-Each cell gives the worst value of the row at that corner over the supplies, temperatures and samples that the row names; the limit column gives the row's limit and unit. Cells are empty where the row is judged at other corners only. Rows that miss, and their reasons, are listed in `signoff/pending`.
+Each cell gives the worst value of the row at that corner over the supplies, temperatures and samples that the row names; the limit column gives the row's limit and unit. Cells are empty where the row is judged at other corners only. Rows that miss, and their reasons, are listed in `signoff/pending`. Every Vref and drift row is met with the slope code that the test procedure gives (see "Slope trim and the test procedure"), so the procedure is part of production. With the fuse lines at 32, the part misses the drift row at ff_hot and the 2 % row on some mismatch samples there.
 
 - The schematic columns come from `make sch-corners` (`signoff sim signoff/pawgap.toml startup drift trim psrr line coreup loop headroom --schematic`, every cell from its schematic), run on the circuits and benches of commit 1ef6d41, which the later commits leave as they are.
 - The extracted columns come from the `signoff run signoff/pawgap.toml` of CI on a clean clone of commit 343a0d2, with the npn array, the mirror, the resistors and the trim DAC extracted from their drawn layouts and the start-up injector, ready detector, level shifters and comparator from their schematics. signoff marks these rows "on the schematic" because some cells are schematics.
@@ -192,6 +192,8 @@ pawgap_ready has two outputs. ready rises when the core runs and vdd clears a VB
 
 ## Slope trim and the test procedure
 
+Every Vref and drift row is met with the slope code that the test procedure below gives, so the procedure is part of production. With the fuse lines at 32, the part misses the drift row at ff_hot and the 2 % row on some mismatch samples there.
+
 The host drives slope[5:0] from its fuses. The FSM clears its copy while rst_n is low and loads the fuse lines on the two clock edges that release its reset synchroniser, so the code is fixed 14 cycles before auto-zero and no later change of the lines has any effect until the next reset. A ready or hold restart keeps the code. Each slope bit gates 2^k units of about 1/184 of M1 (13.6 nA at 27 C) into vb, so Q2 carries (1 + beta) times the branch current while M6 does not, and VBE2 and dVBE both gain VT ln(1 + beta). One code step moves the secant slope by 3.4 ppm/C at code 0, 2.9 ppm/C at the mid-scale carry and 2.5 ppm/C at code 63 (slope_step bench, tt); the steps shrink as 1/(1 + beta), so the range about code 32 is about -100 and +82 ppm/C. Code 32 gives the least drift on a nominal part at tt.
 
 A tester programs the fuses as follows:
@@ -227,7 +229,7 @@ The single-temperature variant reads only V27 and takes c = ((1 + 32 v) exp((1 -
 ## Known limits of this version
 
 - The drift after calibration on mismatch samples reaches 70 ppm/C at ff_hot. The resistor corners tilt the PTAT weight, and mismatch adds 13 to 21 ppm/C of slope per sigma. Only a slope trim, stored in fuses in a later version, removes this. Over 1,000 model samples of the design before Rt and the longer resistors (`make model-records`, not run again since) 82, 473 and 371 samples exceed 40 ppm/C at tt, ss_cold and ff_hot, and 2 of 1,000 exceed the 2 % row at ff_hot.
-- The raw ready threshold sits 0.05 V to 0.2 V below the supply at which the core regulates, so on a slow battery ramp at ff_hot the search runs at about 1.86 V, where the core has not quite settled; the clamp still ends within its row there.
+- The raw ready threshold sits below the supply at which the core regulates, most of all at ff_hot. On the 1 ms ramp of the slow-ramp bench the clamp ends within its row (row slowramp_clamp). On a slower battery ramp the search at ff_hot can run before the core regulates and end far off the clamp null, so hold rst_n low until vdd has reached 2.4 V.
 - The preamplifier's bias follows the battery, so its gain falls at low battery. The comparator's offset after auto-zero is 0.075 mV one sigma at ff_hot against 0.051 mV at tt (comparator bench, 20 samples of CI's draw; the ff_hot figure from `signoff sim signoff/pawgap.toml comp --corner ff_hot`, as CI runs the samples at tt only).
 - The core rejects the supply by only 24 dB to 28 dB at 100 kHz, so a 200 mV droop with 1 us edges moves Vref by 0.7 % to 1.3 % for a few microseconds. A filter on the gate of M3 with 20 pF on vref reached 0.075 % at tt in a scratch run, but needs a bypass until done (see the note on the droop).
 - Vref peaks well above 1 V during the first microseconds of a start-up (reported by row startup_peak; 2.66 V at ss, -40 C, 3.6 V).
