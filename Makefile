@@ -141,15 +141,17 @@ model-records:
 	tclsh scripts/records_plot.tcl
 
 # Datasheet from the sign-off tables of make test, or from runs of its own on a fresh tree
+# RUN names the run in the datasheet's header, for example RUN="CI on commit 0123abc".
 DATASHEET_BENCHES := drift line psrr startup trim coreup comp noise compnoise
+DATASHEET_RUN = $(if $(RUN),-run "$(RUN)")
 datasheet:
 	@if [ -f build/signoff/pawgap/spec/values.csv ]; then \
-	  tclsh scripts/datasheet.tcl build/signoff/pawgap; \
+	  tclsh scripts/datasheet.tcl $(DATASHEET_RUN) build/signoff/pawgap; \
 	else \
 	  echo "no sign-off tables in build/signoff/pawgap, running the benches of the datasheet"; \
 	  $(MAKE) netlist layout build/pex/pawgap_npn.spice && \
 	  signoff sim $(CONFIG) $(DATASHEET_BENCHES) --out build/datasheet/run && \
-	  tclsh scripts/datasheet.tcl build/datasheet/run; \
+	  tclsh scripts/datasheet.tcl $(DATASHEET_RUN) build/datasheet/run; \
 	fi
 
 test-tcl:

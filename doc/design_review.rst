@@ -339,3 +339,23 @@ output:
      - FSM bench with pd in every state, once standby is built.
      - not built; standby is a later version
 
+
+Finding from the review of the documents after the slope trim:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 33
+     - The documents omitted that the Vref and drift rows need the procedure's slope code, and
+       allowed a search below 2.4 V on slow ramps.
+     - medium
+     - Both stated; rst_n held low until vdd reaches 2.4 V.
+     - Trim, drift and slow-ramp rows.
+     - done

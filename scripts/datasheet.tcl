@@ -12,9 +12,21 @@ proc progress {message} {
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl rawfile.tcl]
 
+# Name the run in the header when asked, else by its folders
+set run_name ""
+if {[lindex $argv 0] eq "-run"} {
+    if {[llength $argv] < 2 || [string trim [lindex $argv 1]] eq ""} {
+        fail "-run needs the name of the run"
+    }
+    set run_name [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
 set folders $argv
 if {[llength $folders] == 0} {
     set folders [list [file join $root build signoff pawgap]]
+}
+if {$run_name eq ""} {
+    set run_name [join [lmap folder $folders {file tail $folder}] {, }]
 }
 set corners {tt ss_cold ff_hot}
 set work [file join $root build datasheet]
@@ -251,7 +263,7 @@ foreach entry $table {
 set template [open [file join $root doc datasheet.md.in]]
 set text [read $template]
 close $template
-set text [string map [list @CHARACTERISTICS@ [join $lines \n] @RUN@ [join [lmap folder $folders {file tail $folder}] {, }]] $text]
+set text [string map [list @CHARACTERISTICS@ [join $lines \n] @RUN@ $run_name] $text]
 set channel [open [file join $root doc datasheet.md] w]
 puts -nonewline $channel $text
 close $channel

@@ -1,6 +1,7 @@
 # Writes the results table of the README from sign-off value tables.
 # Usage: python3 scripts/readme_table.py SCH_FOLDER CI_VALUES MODEL_FIGURES
-#   SCH_FOLDER     build/sch, written by make sch-corners (CORNER/spec/values.csv)
+#   SCH_FOLDER     build/sch, written by make sch-corners (CORNER/spec/values.csv), or - to
+#                  leave out the schematic columns
 #   CI_VALUES      build/signoff/pawgap/spec/values.csv of the CI run
 #   MODEL_FIGURES  the output of tclsh scripts/model_figures.tcl
 # Each cell is the worst value of the row at that corner: the largest for a row with a
@@ -34,8 +35,10 @@ def load(path, required):
     return table
 
 
+# Leave out the schematic columns when no schematic run is given
+with_schematic = sch != '-'
 schematic = {}
-for corner in corners:
+for corner in (corners if with_schematic else []):
     for row, values in load(f'{sch}/{corner}/spec/values.csv', True).items():
         schematic.setdefault(row, []).extend(values)
 extracted = load(ext, True)
@@ -74,8 +77,12 @@ def cell(table, row, corner):
     return fmt(max(values, key=abs))
 
 
-print('| Row | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot | Model tt / ss_cold / ff_hot |')
-print('|---|---|---|---|---|---|---|---|---|')
+heading = ['Row', 'Limit']
+if with_schematic:
+    heading += ['Schematic tt', 'ss_cold', 'ff_hot']
+heading += ['Extracted tt', 'ss_cold', 'ff_hot', 'Model tt / ss_cold / ff_hot']
+print('| %s |' % ' | '.join(heading))
+print('|%s' % ('---|' * len(heading)))
 for row in rows:
     name = row['name']
     if name not in schematic and name not in extracted:
@@ -88,7 +95,9 @@ for row in rows:
         limits.append('at most %s' % row['max'])
     limit = (' and '.join(limits) + ' ' + row.get('unit', '')).strip() if limits else 'reported'
     about = re.sub(r'\|([^|]+)\|', r'abs(\1)', row.get('about', name))
-    cells = [cell(schematic, row, c) if c in judged else '' for c in corners]
+    cells = []
+    if with_schematic:
+        cells += [cell(schematic, row, c) if c in judged else '' for c in corners]
     cells += [cell(extracted, row, c) if c in judged else '' for c in corners]
     modelled = [model.get((name, c)) for c in corners]
     cells.append(' / '.join(fmt(v) for v in modelled) if None not in modelled else '')
