@@ -26,7 +26,7 @@ The technique follows "Bandgap voltage reference for IRFPA readout integrated ci
 
 Each cell gives the worst value of the row at that corner over the supplies, temperatures and samples that the row names; the limit column gives the row's limit and unit. Cells are empty where the row is judged at other corners only. Rows that miss, and their reasons, are listed in `signoff/pending`.
 
-The specification's Vref and drift rows are met with the slope code that the test procedure gives (see "Slope trim and the test procedure"), so the procedure is part of production, and the Vref, drift and start-up rows are taken with that code. With the fuse lines at 32, the part misses the drift row at ff_hot and the 2 % row on some mismatch samples there. In the run below, the nominal part at ff_hot reads 6.44 mV more at 105 C than at 27 C with code 32 (drift bench, before the procedure picks code 8), which alone is a box drift of at least 43 ppm/C, and the clamp search at code 32 leaves 2 of the 20 trim-bench samples at ff_hot 2.24 % and 2.42 % from 1.000 V.
+The Vref, drift and start-up rows are taken with the slope code that the test procedure gives (see "Slope trim and the test procedure"). The specification's Vref and drift rows are met only with that code, so the procedure is part of production. With the fuse lines at 32, the part misses the drift row at ff_hot and the 2 % row on some mismatch samples there. In the run below, the nominal part at ff_hot reads 6.44 mV more at 105 C than at 27 C with code 32 (drift bench, before the procedure picks code 8), which alone is a box drift of at least 43 ppm/C, and the clamp search at code 32 leaves 2 of the 20 trim-bench samples at ff_hot 2.24 % and 2.42 % from 1.000 V.
 
 - Every cell of the table comes from the `signoff run signoff/pawgap.toml` of CI (`.ci/run`) on a clean clone of commit 0431d39, with the npn array, the mirror, the resistors, the trim DAC and the slope DAC extracted from their drawn layouts and the start-up injector, ready detector, level shifters and comparator from their schematics. signoff marks these rows "on the schematic" because some cells are schematics.
 - The table has no schematic columns. `make sch-corners` runs the main benches on the schematics alone, and was not run on this circuit.

@@ -50,7 +50,7 @@ Min and max span every corner, supply and mismatch sample that the row of the si
 | Comparator input noise of one decision (estimate) | 52.65 | 57.65 | 81.98 | uV rms |  | schematic |
 | Comparator noise over one trim LSB (estimate) | 0.4836 | 0.5491 | 0.755 |  |  | schematic |
 
-The supply-current limit applies at tt. At ff_hot the core draws 18.3 uA from vdd, and 19.2 uA with dvdd (startup bench at ff_hot in the same run, extracted core), because its PTAT current rises with temperature. The Vref, drift and start-up rows of a corner are taken with the slope code that the test procedure below gives for that corner's nominal part, or for each mismatch sample. The specification's Vref and drift rows are met with the slope code that the test procedure gives, so the procedure is part of production. With slope[5:0] at 32, the part misses the drift row at ff_hot and the 2 % row on some mismatch samples there.
+The supply-current limit applies at tt. At ff_hot the core draws 18.3 uA from vdd, and 19.2 uA with dvdd (startup bench at ff_hot in the same run, extracted core), because its PTAT current rises with temperature. The Vref, drift and start-up rows of a corner are taken with the slope code that the test procedure below gives for that corner's nominal part, or for each mismatch sample. The specification's Vref and drift rows are met only with that code, so the procedure is part of production. With slope[5:0] at 32, the part misses the drift row at ff_hot and the 2 % row on some mismatch samples there.
 
 ## Power-up and calibration
 
