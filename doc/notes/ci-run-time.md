@@ -49,3 +49,5 @@ Three changes, none of which removes a run or a row:
 - The host clock of the whole-circuit benches is a sine that crosses dvdd/2 at the same instants as the square wave did. A square wave sets four breakpoints a cycle, after each of which the solver restarts with a short step, so an idle cycle took about 32 time points. With the sine and a 0.2 us step limit an idle cycle takes about 5, and the FSM takes each crossing as a clock edge at most one step late. The slow ramp at tt fell from 36,833 to 9,149 time points (267 CPU s on a quiet machine), and the start-up at tt from 6,997 to 4,789 (126 CPU s against 156), with the same figures to the third digit (clamp 0.02531 mV, Vref error 0.0467 %, 71 cycles, settling 29.7 us).
 - Every DC operating point of the core from scratch takes about 1,300 Newton iterations with dynamic gmin stepping, about 5 s, because a plain Newton start from the junction estimates diverges, and even a step of the trim code from a solved point does not converge without gmin stepping. The trim search therefore no longer replays the five trials of the FSM. It solves code 16, guesses the crossing of va - vb from the nominal step, and walks one code at a time until the sign changes between a code and the one above, which is where the trials end on a monotonic DAC. A sample now takes 6 operating points instead of 10, 55 CPU s instead of 70 on the first sample at tt, with every figure the same.
 - Rt was changed in the same commit (see the note on the clamp offset drift), which moves no run time.
+
+The clean-clone run of commit 0431d39, with these three changes and no run added or removed, took 49 min 20 s on this machine (355 CPU minutes of ngspice, 362 minutes of user time), with the whole reference's rows in 2924 s and the crossings in 692 s. The largest shares were the 60 trim samples (85 CPU minutes), the 24 whole-circuit start-ups (47), the event runs (26) and the slow ramps (19). CI is still about 20 minutes over its 30-minute aim.
